@@ -5,10 +5,12 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 import tempfile
 from pathlib import Path
 
+from bfd.layout.cell import LayoutError
 from bfd.spec import SpecError, load_spec
 
 GENERATOR = "bfd build"
@@ -25,7 +27,7 @@ def design_for(spec):
 
 def build(spec_path: str, out_root: str = "build") -> Path:
     """Write every view of every cell; nothing is written on an error."""
-    from bfd.cells.ring import build_ring
+    from bfd.cells.ring import RingBuilder
     from bfd.kits import load_kit
     from bfd.views.gds import write_gds
     from bfd.views.lef import lef_text
@@ -33,7 +35,9 @@ def build(spec_path: str, out_root: str = "build") -> Path:
 
     spec = load_spec(spec_path)
     kit = load_kit(spec.kit)
-    cells = [build_ring(kit, design_for(spec))]
+    ring = RingBuilder(kit, design_for(spec))
+    cells = [ring.build()]
+    placement = {"bfd_ring": {"unit": "nm", "drain_x": ring.drain_x, "levels": ring.levels}}
 
     out = Path(out_root) / spec.kit
     out.mkdir(parents=True, exist_ok=True)
@@ -43,6 +47,8 @@ def build(spec_path: str, out_root: str = "build") -> Path:
             (staged / f"{cell.name}.spice").write_text(spice_text(cell, GENERATOR))
             (staged / f"{cell.name}.lef").write_text(lef_text(cell, GENERATOR))
             write_gds(cell, staged / f"{cell.name}.gds")
+            (staged / f"{cell.name}.placement.json").write_text(
+                json.dumps(placement[cell.name], indent=1, sort_keys=True) + "\n")
         for item in sorted(staged.iterdir()):
             item.replace(out / item.name)
     return out
@@ -62,7 +68,7 @@ def main(argv: list[str] | None = None) -> int:
 
     try:
         out = build(args.spec, args.out)
-    except SpecError as error:
+    except (SpecError, LayoutError) as error:
         print(f"bfd: {error}", file=sys.stderr)
         return 2
     print(f"bfd: wrote {out}")

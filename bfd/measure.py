@@ -63,14 +63,14 @@ def read_wrdata(path: str | Path, columns: list[str]) -> list[tuple[float, ...]]
 def rising_edges(times: list[float], values: list[float], supply: float,
                  start: float, stop: float) -> list[float]:
     """Mid-supply times of full-swing rising edges inside start to stop."""
-    if supply <= 0:
-        raise MeasureError(f"supply {supply} V is not positive")
+    if not math.isfinite(supply) or supply <= 0:
+        raise MeasureError(f"supply {supply} V is not positive and finite")
     if times[0] > start or times[-1] < stop:
         raise MeasureError(f"waveform covers {times[0]:.4g} to {times[-1]:.4g} s, "
                            f"not the window {start:.4g} to {stop:.4g} s")
     low, middle, high = LOW_FRACTION * supply, 0.5 * supply, HIGH_FRACTION * supply
     edges = []
-    armed = False
+    armed = values[0] <= low
     crossing = None
     for k in range(1, len(times)):
         v0, v1 = values[k - 1], values[k]

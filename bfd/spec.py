@@ -161,10 +161,14 @@ def parse_spec(text: str, source: str = "<spec>") -> Spec:
     count = CountTarget(_integer(table, "count", "lock_threshold", source),
                         _integer(table, "count", "window_min", source),
                         _integer(table, "count", "window_max", source))
-    if not 0 < count.window_min < count.window_max <= 1023:
+    if not 0 < count.window_min:
+        raise SpecError(source, "count.window_min", f"{count.window_min} is not positive")
+    if count.window_max > 1023:
+        raise SpecError(source, "count.window_max",
+                        f"{count.window_max} lies past 1023, the top of the 10-bit counter")
+    if not count.window_min < count.window_max:
         raise SpecError(source, "count.window_min",
-                        f"window {count.window_min} to {count.window_max} must rise "
-                        "inside 1 to 1023, the 10-bit counter")
+                        f"{count.window_min} is not below window_max {count.window_max}")
     if not count.window_min < count.lock_threshold < count.window_max:
         raise SpecError(source, "count.lock_threshold",
                         f"{count.lock_threshold} lies outside the window "

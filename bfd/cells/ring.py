@@ -28,9 +28,9 @@ class RingDesign:
     stage_l:        int = 500
     fingers:        int = 2
     unit_w:         int = 420
-    unit_l:         int = 220
+    unit_l:         int = 250
     bits:           int = 6
-    sites_per_node: int = 5
+    sites_per_node: int = 0          # 0: the fewest that hold every unit
     driver_nmos_w:  int = 2000
     driver_pmos_w:  int = 4000
     buffer_nmos_w:  tuple[int, int] = (420, 2000)
@@ -42,6 +42,8 @@ class RingDesign:
         if self.stage_nmos_w % self.fingers or self.stage_pmos_w % self.fingers:
             raise LayoutError("ring: stage widths must split evenly into fingers")
         units = 2 ** self.bits - 1
+        if self.sites_per_node == 0:
+            object.__setattr__(self, "sites_per_node", -(-units // (self.stages - 1)))
         if units > (self.stages - 1) * self.sites_per_node:
             raise LayoutError(f"ring: {units} trim units do not fit on "
                               f"{self.stages - 1} nodes of {self.sites_per_node} sites")
@@ -457,6 +459,7 @@ class RingBuilder:
         last_column = len(all_columns) - 1
         spines = {0: all_columns[0][0] - sd_offset, last_column: all_columns[-1][0] + sd_offset}
         groups: dict[object, list[tuple[int, int]]] = {}
+        previous_key: object = None
         group_line: dict[object, str] = {}
         for r, y_r in enumerate(y_rows):
             for c, (cx, net) in enumerate(all_columns):
@@ -471,6 +474,15 @@ class RingBuilder:
                 hwire(cell, "met1", x_first - reach, x_last + reach, y_r + bar_y, p.track_width)
                 key = ("spine", first) if first == 0 else ("spine", last) \
                     if last == last_column else (r, first)
+
+                # whole rows of one line in a row of rows share a strap and a riser
+                whole = first == 1 and last == last_column - 1
+                if whole and r and grid[r - 1][first:last + 1] == grid[r][first:last + 1]:
+                    key = previous_key
+                    vwire(cell, "met1", x_first, y_rows[r - 1] + bar_y, y_r + bar_y,
+                          p.track_width)
+                if whole:
+                    previous_key = key
                 groups.setdefault(key, []).extend(
                     (all_columns[c][0] + side * sd_offset, y_r + bar_y)
                     for c in range(first, last + 1) for side in (-1, 1))
@@ -526,7 +538,12 @@ class RingBuilder:
             cell.pin(f"code[{b}]", "met1", track_rect[f"code[{b}]"])
         cell.pin("out", "met1", track_rect["out"], "OUTPUT")
 
+        # placement facts for benches, faults and studies, before the origin moves
+        x_shift, y_shift = cell.bbox()[:2]
         self.tracks = tracks
+        self.drain_x = {name: x - x_shift for name, x in drain_x.items()}
+        self.levels = {"nmos_bottom": y_n0 - y_shift, "nmos_top": y_n1 - y_shift,
+                       "pmos_bottom": y_p0 - y_shift, "pmos_top": y_p1 - y_shift}
         cell.move_origin()
         cell.check_ports()
         return cell

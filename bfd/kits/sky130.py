@@ -81,7 +81,12 @@ def runset_rules(text: str) -> dict[str, tuple[float, bool]]:
     for match in _RUNSET_RULE.finditer(text):
         name = match["name"]
         if name not in found:
-            found[name] = (float(match["value"]), bool(match["area"]))
+            try:
+                value = float(match["value"])
+            except ValueError:
+                raise KitError(f"kit sky130: rule {name} has a garbled value "
+                               f"{match['value']!r}") from None
+            found[name] = (value, bool(match["area"]))
     return found
 
 
@@ -89,6 +94,8 @@ def magic_rule(text: str, rule: str) -> int:
     """Distance in nm of the first Magic DRC statement tagged with this rule."""
     statement = ""
     for line in text.splitlines():
+        if not statement and line.lstrip().startswith("#"):
+            continue
         statement += line.rstrip("\\").strip() + " "
         if line.rstrip().endswith("\\"):
             continue

@@ -1,0 +1,56 @@
+# ---------------------------------------------------------------------------
+# Makefile -- environment, build, tests and sign-off of the BFD generator
+# ---------------------------------------------------------------------------
+
+PYTHON  ?= python3.11
+VENV    := .venv
+BIN     := $(VENV)/bin
+SPEC    := specs/sky130.toml
+KITS    := sky130
+SIGNOFF ?= signoff
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all build views test pending check clean
+
+all: build
+
+# ---------------------------------------------------------------------------
+# Environment
+# ---------------------------------------------------------------------------
+
+$(BIN)/bfd: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Build and committed views
+# ---------------------------------------------------------------------------
+
+build: $(BIN)/bfd
+	$(BIN)/bfd build $(SPEC)
+
+views: build
+	mkdir -p views/sky130
+	cp build/sky130/bfd_ring.spice build/sky130/bfd_ring.lef views/sky130/
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+
+test: $(BIN)/bfd
+	$(BIN)/python -m pytest -q
+
+pending:
+	@echo "---- signoff/pending: open rows ----"
+	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true
+
+check: $(BIN)/bfd
+	$(BIN)/python -m pytest -q
+	$(BIN)/bfd build $(SPEC)
+	@$(MAKE) --no-print-directory pending
+	for kit in $(KITS); do $(SIGNOFF) run signoff/bfd_$$kit.toml || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,37 @@
+* case3_ring_alone -- one bfd_ring at a chosen trim code, ideal supply
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include bfd_ring.spice
+.temp 27
+.options reltol=1e-4 rshunt=1e12
+
+* ---------------------------------------------------------------------------
+* Run parameters
+* ---------------------------------------------------------------------------
+.param supply = 1.8
+.param code   = 0
+
+* ---------------------------------------------------------------------------
+* Supply, enable and code bits
+* ---------------------------------------------------------------------------
+Vdd    vdd     0 {supply}
+Ven    enable  0 pwl(0 0 1n 0 1.1n {supply})
+Vc0    code[0] 0 {supply*(floor(code/1)  - 2*floor(code/2))}
+Vc1    code[1] 0 {supply*(floor(code/2)  - 2*floor(code/4))}
+Vc2    code[2] 0 {supply*(floor(code/4)  - 2*floor(code/8))}
+Vc3    code[3] 0 {supply*(floor(code/8)  - 2*floor(code/16))}
+Vc4    code[4] 0 {supply*(floor(code/16) - 2*floor(code/32))}
+Vc5    code[5] 0 {supply*(floor(code/32) - 2*floor(code/64))}
+
+Xring  enable code[0] code[1] code[2] code[3] code[4] code[5] out vdd 0 bfd_ring
+Cout   out 0 10f
+
+.control
+set num_threads = 1
+set wr_singlescale
+set wr_vecnames
+option numdgt = 12
+tran 25p 200n 0 25p
+wrdata ring_alone.txt v(out)
+.endc
+.end

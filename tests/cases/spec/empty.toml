@@ -1,0 +1,4 @@
+# ---------------------------------------------------------------------------
+# empty.toml -- an empty file
+# ---------------------------------------------------------------------------
+

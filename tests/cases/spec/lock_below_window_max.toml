@@ -1,0 +1,23 @@
+# ---------------------------------------------------------------------------
+# lock_below_window_max.toml -- count.lock_threshold 499, just inside window_max 500
+# ---------------------------------------------------------------------------
+
+kit = "sky130"
+
+[supply]
+nominal_v     = 1.8
+tolerance_pct = 10
+
+[temperature]
+min_c = -40
+max_c = 125
+
+[count]
+lock_threshold = 499
+window_min     = 200
+window_max     = 500
+
+[ring]
+stages     = 15
+min_stages = 5
+max_stages = 15

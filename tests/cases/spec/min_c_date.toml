@@ -1,0 +1,23 @@
+# ---------------------------------------------------------------------------
+# min_c_date.toml -- temperature.min_c is a date
+# ---------------------------------------------------------------------------
+
+kit = "sky130"
+
+[supply]
+nominal_v     = 1.8
+tolerance_pct = 10
+
+[temperature]
+min_c = 2026-01-01
+max_c = 125
+
+[count]
+lock_threshold = 272
+window_min     = 200
+window_max     = 500
+
+[ring]
+stages     = 15
+min_stages = 5
+max_stages = 15

@@ -1,0 +1,22 @@
+# ---------------------------------------------------------------------------
+# ring_stages_missing.toml -- no ring.stages
+# ---------------------------------------------------------------------------
+
+kit = "sky130"
+
+[supply]
+nominal_v     = 1.8
+tolerance_pct = 10
+
+[temperature]
+min_c = -40
+max_c = 125
+
+[count]
+lock_threshold = 272
+window_min     = 200
+window_max     = 500
+
+[ring]
+min_stages = 5
+max_stages = 15

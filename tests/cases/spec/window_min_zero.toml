@@ -1,0 +1,23 @@
+# ---------------------------------------------------------------------------
+# window_min_zero.toml -- count.window_min 0, under the counter's 1
+# ---------------------------------------------------------------------------
+
+kit = "sky130"
+
+[supply]
+nominal_v     = 1.8
+tolerance_pct = 10
+
+[temperature]
+min_c = -40
+max_c = 125
+
+[count]
+lock_threshold = 272
+window_min     = 0
+window_max     = 500
+
+[ring]
+stages     = 15
+min_stages = 5
+max_stages = 15

@@ -1,0 +1,52 @@
+# ---------------------------------------------------------------------------
+# conftest.py -- the SKY130 kit, one bfd_ring build and a private PDK copy
+# ---------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from bfd.kits import load_kit
+from bfd.kits.sky130 import PDK_NAME, SOURCES
+
+# ---------------------------------------------------------------------------
+# Kit and cell
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def kit():
+    """The SKY130 kit as read from PDK_ROOT."""
+    return load_kit("sky130")
+
+
+@pytest.fixture(scope="module")
+def ring(kit):
+    """One bfd_ring cell, built once for each module that asks for it."""
+    from bfd.cells.ring import build_ring
+    return build_ring(kit)
+
+
+# ---------------------------------------------------------------------------
+# A private copy of the PDK files the kit reads
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def pdk_copy(tmp_path, kit):
+    """A PDK_ROOT holding copies of only the four files the SKY130 kit reads.
+
+    Returns a function that gives the path of one copied source by its key
+    (lydrc, mrdrc, magic, layers); the root itself is its .root attribute."""
+    root = tmp_path / "pdk"
+    for relative, _ in SOURCES.values():
+        target = root / PDK_NAME / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(kit.pdk_dir / relative, target)
+
+    def source(key: str) -> Path:
+        return root / PDK_NAME / SOURCES[key][0]
+
+    source.root = root
+    return source

@@ -1,0 +1,374 @@
+# ---------------------------------------------------------------------------
+# test_measure.py -- wrdata reader, edge measurement and the ring bench's post
+# ---------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from bfd.measure import MeasureError, frequency_mhz, read_wrdata, rising_edges
+
+ROOT      = Path(__file__).resolve().parent.parent
+RING_GOOD = ROOT / "tests" / "cases" / "ring" / "good"
+POST      = ROOT / "benches" / "ring_freq.py"
+
+VDD     = 1.8
+WINDOW  = (15e-9, 45e-9)
+COLUMNS = ["time", "v(out)"]
+
+# The good bench files are trapezoid waves, 0 to 1.8 V with 0.1 ns ramps, whose
+# mid-supply crossings fall at k * period + 0.55 ns, written in the layout
+# ngspice uses with wr_singlescale and wr_vecnames
+GOOD = {"ring_code0.txt": 1e3 / 3.2, "ring_code63.txt": 1e3 / 4.1}     # MHz
+
+
+def wrdata(rows: list[tuple[float, ...]], names=("time", "v(out)")) -> str:
+    """Text as ngspice's wrdata writes it: a header, then one row a sample."""
+    lines = ["".join(f" {name:<19}" for name in names)]
+    lines += ["".join(f"{value: .12e} " for value in row) for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def trapezoid(period: float, low: float = 0.0, high: float = VDD, delay: float = 0.5e-9,
+              ramp: float = 0.1e-9, stop: float = 45e-9, step: float = 0.05e-9
+              ) -> tuple[list[float], list[float]]:
+    """A trapezoid wave sampled every step from 0 to stop, ramps of the given
+    time; it rises at k * period + delay."""
+    times, values = [], []
+    count = round(stop / step)
+    for index in range(count + 1):
+        t = index * step
+        phase = (t - delay) % period if t >= delay else -1.0
+        if phase < 0:
+            v = low
+        elif phase < ramp:
+            v = low + (high - low) * phase / ramp
+        elif phase < period / 2:
+            v = high
+        elif phase < period / 2 + ramp:
+            v = high - (high - low) * (phase - period / 2) / ramp
+        else:
+            v = low
+        times.append(t)
+        values.append(v)
+    return times, values
+
+
+def square(period: float, stop: float = 45e-9, step: float = 0.01e-9):
+    """A square wave: the first sample of each half period jumps straight across."""
+    return trapezoid(period, ramp=step, stop=stop, step=step)
+
+
+# ---------------------------------------------------------------------------
+# read_wrdata
+# ---------------------------------------------------------------------------
+
+def write(tmp_path: Path, text: str, name: str = "wave.txt") -> Path:
+    path = tmp_path / name
+    path.write_text(text, encoding="ascii")
+    return path
+
+
+def test_read_good_file():
+    rows = read_wrdata(RING_GOOD / "ring_code0.txt", COLUMNS)
+    assert rows[0] == (0.0, 0.0)
+    assert rows[-1][0] == pytest.approx(45e-9)
+    assert all(len(row) == 2 for row in rows)
+    assert all(a[0] < b[0] for a, b in zip(rows, rows[1:]))
+
+
+def test_read_round_trip(tmp_path):
+    rows = [(0.0, 0.0), (1e-10, 0.9), (2e-10, -7.543672657712e-05), (3e-10, 1.8)]
+    assert read_wrdata(write(tmp_path, wrdata(rows)), COLUMNS) == rows
+
+
+def test_read_several_columns(tmp_path):
+    rows = [(0.0, 1.0, 2.0), (1e-9, 1.5, 2.5)]
+    path = write(tmp_path, wrdata(rows, ("time", "v(a)", "v(b)")))
+    assert read_wrdata(path, ["time", "v(a)", "v(b)"]) == rows
+
+
+def test_read_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="absent.txt: missing"):
+        read_wrdata(tmp_path / "absent.txt", COLUMNS)
+
+
+def test_read_empty_file(tmp_path):
+    with pytest.raises(MeasureError, match="wave.txt: empty"):
+        read_wrdata(write(tmp_path, ""), COLUMNS)
+
+
+def test_read_not_text(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_bytes(b" time v(out)\n 0.0 \xb51.8\n")
+    with pytest.raises(MeasureError, match="not text"):
+        read_wrdata(path, COLUMNS)
+
+
+@pytest.mark.parametrize("header", [
+    " time                v(in)              ",      # another vector
+    " v(out)              time               ",      # columns swapped
+    " time                                   ",      # the vector left out
+    " 0.000000000000e+00  0.000000000000e+00 ",      # no header at all
+], ids=["other-vector", "swapped", "short", "none"])
+def test_read_wrong_header(tmp_path, header):
+    text = header + "\n" + wrdata([(0.0, 0.0), (1e-9, 1.8)]).split("\n", 1)[1]
+    with pytest.raises(MeasureError, match="header"):
+        read_wrdata(write(tmp_path, text), COLUMNS)
+
+
+@pytest.mark.parametrize("line, message", [
+    (" 2.000000000000e-09  1.8OO000000000e+00 ", "not a number"),
+    (" 2.000000000000e-09  v(out) ",              "not a number"),
+    (" 2.000000000000e-09 ",                      "1 fields, expected 2"),
+    (" 2.000000000000e-09  1.8  0.0 ",            "3 fields, expected 2"),
+    ("",                                          "0 fields, expected 2"),
+    (" 2.000000000000e-09  nan ",                 "not finite"),
+    (" 2.000000000000e-09  -inf ",                "not finite"),
+    (" nan  1.8 ",                                "not finite"),
+    (" 1.000000000000e-09  1.8 ",                 "time does not increase"),
+    (" 5.000000000000e-10  1.8 ",                 "time does not increase"),
+], ids=["garbled-digit", "word", "one-field", "three-fields", "blank", "nan", "minus-inf",
+        "nan-time", "same-time", "earlier-time"])
+def test_read_bad_line(tmp_path, line, message):
+    good = wrdata([(0.0, 0.0), (1e-9, 0.9)]).splitlines()
+    text = "\n".join(good + [line, " 3.000000000000e-09  1.800000000000e+00 "]) + "\n"
+    with pytest.raises(MeasureError, match=f"wave.txt:4: {message}"):
+        read_wrdata(write(tmp_path, text), COLUMNS)
+
+
+@pytest.mark.parametrize("rows", [[], [(0.0, 0.0)]], ids=["header-only", "one-sample"])
+def test_read_too_few_samples(tmp_path, rows):
+    with pytest.raises(MeasureError, match="fewer than two samples"):
+        read_wrdata(write(tmp_path, wrdata(rows)), COLUMNS)
+
+
+# ---------------------------------------------------------------------------
+# rising_edges and frequency_mhz
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("mhz", [100.0, 200.0, 333.3, 500.0, 1000.0])
+def test_trapezoid_frequency(mhz):
+    times, values = trapezoid(1e-6 / mhz)
+    edges = rising_edges(times, values, VDD, *WINDOW)
+    assert frequency_mhz(edges) == pytest.approx(mhz, abs=0.1)
+
+
+def test_square_200_mhz():
+    times, values = square(5e-9)
+    edges = rising_edges(times, values, VDD, *WINDOW)
+    assert len(edges) == 6                       # 15.5, 20.5, ... 40.5 ns
+    assert frequency_mhz(edges) == pytest.approx(200.0, abs=0.1)
+
+
+def test_edges_are_mid_supply_crossings():
+    times, values = trapezoid(5e-9)
+    edges = rising_edges(times, values, VDD, *WINDOW)
+    expected = [k * 5e-9 + 0.55e-9 for k in range(3, 9)]
+    assert edges == pytest.approx(expected, abs=1e-15)
+
+
+def test_edges_with_supply_offset():
+    # a wave that swings 0.2 to 1.7 V still passes 20 % and 80 % of 1.8 V
+    times, values = trapezoid(4e-9, low=0.2, high=1.7)
+    assert frequency_mhz(rising_edges(times, values, VDD, *WINDOW)) == \
+        pytest.approx(250.0, abs=0.1)
+
+
+def test_flat_waveform():
+    times = [k * 1e-10 for k in range(451)]
+    for level in (0.0, VDD / 2, VDD):
+        edges = rising_edges(times, [level] * len(times), VDD, *WINDOW)
+        assert edges == []
+        assert frequency_mhz(edges) == 0.0
+
+
+def test_stalls_after_start():
+    # the ring runs to 10 ns and then sits high: no edge in the window
+    times, values = trapezoid(2e-9)
+    values = [v if t < 10e-9 else VDD for t, v in zip(times, values)]
+    assert frequency_mhz(rising_edges(times, values, VDD, *WINDOW)) == 0.0
+
+
+def edges_in_window(count: int) -> tuple[list[float], list[float]]:
+    """A 10 ns trapezoid that stops toggling after count rises in the window."""
+    times, values = trapezoid(10e-9, delay=15.5e-9)      # rises at 15.55, 25.55, 35.55 ns
+    last = 15.5e-9 + count * 10e-9                        # the first rise not wanted
+    return times, [v if t < last else 0.0 for t, v in zip(times, values)]
+
+
+def test_two_edges_give_zero():
+    times, values = edges_in_window(2)
+    edges = rising_edges(times, values, VDD, *WINDOW)
+    assert len(edges) == 2
+    assert frequency_mhz(edges) == 0.0
+
+
+def test_three_edges_give_a_number():
+    times, values = edges_in_window(3)
+    edges = rising_edges(times, values, VDD, *WINDOW)
+    assert len(edges) == 3
+    assert frequency_mhz(edges) == pytest.approx(100.0, abs=0.1)
+
+
+def test_frequency_of_edges():
+    assert frequency_mhz([]) == 0.0
+    assert frequency_mhz([1e-9]) == 0.0
+    assert frequency_mhz([1e-9, 6e-9]) == 0.0
+    assert frequency_mhz([1e-9, 6e-9, 11e-9]) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 1.2), (0.5, 1.3), (0.4, VDD), (0.0, 1.43)],
+                         ids=["to-67%", "mid-swing", "from-22%", "just-under-80%"])
+def test_small_swing_gives_zero(low, high):
+    times, values = trapezoid(5e-9, low=low, high=high)
+    edges = rising_edges(times, values, VDD, *WINDOW)
+    assert edges == []
+    assert frequency_mhz(edges) == 0.0
+
+
+def test_falling_edges_are_not_counted():
+    times, values = trapezoid(5e-9)
+    inverted = [VDD - v for v in values]
+    normal = rising_edges(times, values, VDD, *WINDOW)
+    shifted = rising_edges(times, inverted, VDD, *WINDOW)
+    # the inverted wave rises where the normal one falls, half a period later
+    assert len(normal) == len(shifted) == 6
+    assert [b - a for a, b in zip(normal, shifted)] == pytest.approx([2.5e-9] * 6, abs=1e-15)
+
+
+def test_glitch_between_thresholds_is_one_edge():
+    # a rise that dips back under mid-supply, but not to 20 %, before reaching
+    # 80 % counts once, at its last mid-supply crossing
+    times = [k * 1e-9 for k in range(50)]
+    period = [0.0, 0.0, 1.0, 0.8, 1.7, 1.8, 1.8, 0.0, 0.0, 0.0]
+    values = period * 5
+    edges = rising_edges(times, values, VDD, 0.0, 49e-9)
+    assert len(edges) == 5
+    assert edges[0] == pytest.approx(3e-9 + 0.1e-9 / 0.9)
+    assert frequency_mhz(edges) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("start, stop", [(15e-9, 50e-9), (-1e-9, 45e-9), (0, 100e-9)],
+                         ids=["ends-early", "starts-late", "both"])
+def test_window_not_covered(start, stop):
+    times, values = trapezoid(5e-9)
+    with pytest.raises(MeasureError, match="not the window"):
+        rising_edges(times, values, VDD, start, stop)
+
+
+@pytest.mark.parametrize("supply", [0.0, -1.8])
+def test_supply_not_positive(supply):
+    times, values = trapezoid(5e-9)
+    with pytest.raises(MeasureError, match="not positive"):
+        rising_edges(times, values, supply, *WINDOW)
+
+
+@pytest.mark.parametrize("supply", [math.nan, math.inf])
+def test_supply_not_finite(supply):
+    times, values = trapezoid(5e-9)
+    with pytest.raises(MeasureError):
+        rising_edges(times, values, supply, *WINDOW)
+
+
+def test_edge_after_first_sample():
+    times = [float(k) for k in range(7)]
+    values = [0.0, VDD, 0.0, VDD, 0.0, VDD, 0.0]
+    assert rising_edges(times, values, VDD, 0.0, 6.0) == [0.5, 2.5, 4.5]
+
+
+# ---------------------------------------------------------------------------
+# benches/ring_freq.py, run as the sign-off runs it
+# ---------------------------------------------------------------------------
+
+def run_post(folder: Path | None, vdd: str | None) -> subprocess.CompletedProcess:
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, str(POST.relative_to(ROOT))], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def figures(stdout: str) -> list[str]:
+    return [line for line in stdout.splitlines() if line.startswith("freq_mhz")]
+
+
+@pytest.fixture
+def bench(tmp_path):
+    """A run folder holding copies of the good bench files."""
+    folder = tmp_path / "run"
+    shutil.copytree(RING_GOOD, folder)
+    return folder
+
+
+def test_post_good():
+    result = run_post(RING_GOOD, "1.8")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines == [f"freq_mhz = {GOOD['ring_code0.txt']:.3f}",
+                     f"freq_mhz = {GOOD['ring_code63.txt']:.3f}"]
+    assert lines == ["freq_mhz = 312.500", "freq_mhz = 243.902"]
+
+
+def test_post_good_files_read_alike():
+    for name, mhz in GOOD.items():
+        rows = read_wrdata(RING_GOOD / name, COLUMNS)
+        edges = rising_edges([r[0] for r in rows], [r[1] for r in rows], VDD, *WINDOW)
+        assert frequency_mhz(edges) == pytest.approx(mhz, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", sorted(GOOD))
+def test_post_missing_file(bench, name):
+    (bench / name).unlink()
+    result = run_post(bench, "1.8")
+    assert result.returncode != 0
+    assert figures(result.stdout) == []
+    assert f"{name}: missing" in result.stderr
+
+
+@pytest.mark.parametrize("name", sorted(GOOD))
+def test_post_garbled_line(bench, name):
+    path = bench / name
+    lines = path.read_text(encoding="ascii").splitlines()
+    lines[10] = lines[10].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n", encoding="ascii")
+    result = run_post(bench, "1.8")
+    assert result.returncode != 0
+    assert figures(result.stdout) == []
+    assert f"{name}:11: not a number" in result.stderr
+
+
+@pytest.mark.parametrize("folder, vdd", [
+    ("good", None),                  # SIGNOFF_VDD unset
+    ("good", "one point eight"),     # SIGNOFF_VDD not a number
+    ("good", "0"),                   # no supply
+    ("good", "-1.8"),
+    (None, "1.8"),                   # SIGNOFF_DIR unset
+], ids=["vdd-unset", "vdd-garbled", "vdd-zero", "vdd-negative", "dir-unset"])
+def test_post_bad_environment(folder, vdd):
+    result = run_post(RING_GOOD if folder else None, vdd)
+    assert result.returncode != 0
+    assert figures(result.stdout) == []
+    assert result.stderr.startswith("ring_freq: ")
+
+
+def test_post_empty_folder(tmp_path):
+    result = run_post(tmp_path, "1.8")
+    assert result.returncode != 0
+    assert figures(result.stdout) == []
+
+
+def test_post_vdd_not_finite():
+    result = run_post(RING_GOOD, "nan")
+    assert result.returncode != 0
+    assert figures(result.stdout) == []

@@ -1,0 +1,40 @@
+# lamina-beat
+
+lamina-beat is a sizing and layout generator for a beat-frequency-detector
+true random number generator. From one typed specification it writes the ring
+oscillator pair with its varactor trim banks, sampler, 10-bit counter and
+calibration loop, with SPICE, GDS and LEF views drawn from one cell object.
+The SKY130 ring with its 6-bit trim bank (`bfd_ring`) is built now. The other
+cells of the block and the SG13G2 port are listed as open rows in
+`signoff/pending`.
+
+## 1 Commands
+
+| Command | Effect |
+|---|---|
+| `make` | Creates the virtual environment in `.venv` on first use and builds the default specification (`specs/sky130.toml`) into `build/sky130/` |
+| `make check` | Runs the tests, builds every layout and netlist from source, prints `signoff/pending` and runs `signoff run` for each kit that has a configuration |
+
+`.ci/run` installs what it uses and calls `make check` on a clean clone.
+
+## 2 Tools
+
+The project needs the sign-off command `signoff` on the PATH, together with
+the tools that it drives (ngspice, Magic, Netgen and KLayout), and the SKY130
+PDK under `PDK_ROOT` (default `/opt/pdk`). The sign-off of each kit is
+`signoff run signoff/bfd_sky130.toml`. Its last line is the verdict, and only
+a last line of `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN`
+means that every failing item is listed in `signoff/pending`, so the block is
+not signed off.
+
+## 3 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `bfd/` | The generator: specification loader, kits, layout primitives, cells, view writers and bench measurements |
+| `specs/` | Specification of each kit |
+| `benches/` | ngspice decks and their measurement scripts, run by `signoff` |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `views/` | Committed SPICE and LEF views, held equal to the built ones |
+| `doc/` | Design review, flow costs and other reports |
+| `tests/` | Tests, with inputs the project writes in `tests/cases/` and faults in `tests/faults/` |
