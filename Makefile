@@ -50,7 +50,7 @@ check: $(BIN)/bfd
 	$(BIN)/python -m pytest -q
 	$(BIN)/bfd build $(SPEC)
 	@$(MAKE) --no-print-directory pending
-	for kit in $(KITS); do $(SIGNOFF) run signoff/bfd_$$kit.toml || exit 1; done
+	for kit in $(KITS); do $(SIGNOFF) run -v signoff/bfd_$$kit.toml || exit 1; done
 
 clean:
 	rm -rf build

@@ -24,7 +24,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "sky130.toml"
 
 # One device line: X<name> drain gate source body model w=<um> l=<um>
-DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=([0-9.]+) l=([0-9.]+)$")
+DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=([0-9.]+) l=([0-9.]+) "
+                    r"ad=([0-9.]+) as=([0-9.]+) pd=([0-9.]+) ps=([0-9.]+)$")
 
 
 def nm(microns: float) -> int:
@@ -112,6 +113,19 @@ def test_netlist_is_the_device_list(netlist, ring):
     _, devices = netlist
     assert devices == [(d.kind, d.w_nm, d.l_nm) for d in ring.devices]
     assert {kind for kind, _, _ in devices} == {"nmos", "pmos"}
+
+
+def test_junction_area_is_the_drawn_source_and_drain(spice, gds, kit):
+    """Source and drain areas of all devices add up to diffusion less gates."""
+    total = 0.0
+    for line in spice.splitlines():
+        match = DEVICE.match(line)
+        if match:
+            total += float(match.group(9)) + float(match.group(10))
+    poly = on_layer(gds, kit.layers["poly.drawing"])
+    diff = on_layer(gds, kit.layers["diff.drawing"])
+    drawn = sum(p.area() for p in gdstk.boolean(diff, poly, "not"))
+    assert total == pytest.approx(drawn, rel=1e-3)
 
 
 def test_gate_count(gates, netlist):

@@ -46,6 +46,10 @@ class Device:
     body:   str
     w_nm:   int
     l_nm:   int
+    ad_nm2: int = 0        # drain and source junction area and perimeter
+    as_nm2: int = 0
+    pd_nm:  int = 0
+    ps_nm:  int = 0
 
 
 @dataclass(frozen=True)
@@ -83,11 +87,12 @@ class Cell:
         return shape
 
     def device(self, kind: str, drain: str, gate: str, source: str, body: str,
-               w_nm: int, l_nm: int) -> Device:
+               w_nm: int, l_nm: int, junctions: tuple[int, int, int, int] = (0, 0, 0, 0)
+               ) -> Device:
         if kind not in self.kit.devices:
             raise LayoutError(f"{self.name}: unknown device kind {kind}")
         name = f"M{len(self.devices) + 1}"
-        record = Device(name, kind, drain, gate, source, body, w_nm, l_nm)
+        record = Device(name, kind, drain, gate, source, body, w_nm, l_nm, *junctions)
         self.devices.append(record)
         self.nets.update((drain, gate, source, body))
         return record

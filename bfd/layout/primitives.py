@@ -212,9 +212,17 @@ def mos_strip(cell: Cell, kind: str, x0: int, y0: int, width: int, length: int,
         cell.rect("nsdm" if kind == "nmos" else "psdm",
                   diff.x0 - grow, diff.y0 - grow, diff.x1 + grow, diff.y1 + grow)
 
-    # devices, one a gate
+    # Devices, one a gate. A region between two gates is shared, so each
+    # device takes half of its area and perimeter, as the extraction does.
+    lengths = [p.end_region] + [p.inner_region] * (len(gates) - 1) + [p.end_region]
+    def junction(index: int) -> tuple[int, int]:
+        share = 1 if index in (0, len(gates)) else 2
+        return (lengths[index] * width // share, 2 * (lengths[index] + width) // share)
     for index, gate in enumerate(gates):
-        cell.device(kind, regions[index + 1], gate, regions[index], body, width, length)
+        area_s, perimeter_s = junction(index)
+        area_d, perimeter_d = junction(index + 1)
+        cell.device(kind, regions[index + 1], gate, regions[index], body, width, length,
+                    (area_d, area_s, perimeter_d, perimeter_s))
 
     return Strip(diff, region_x, list(regions), list(contacted), gate_x, list(gates),
                  column_y0 if column_y0 is not None else cut_y0,

@@ -123,12 +123,15 @@ def sampled_counts(times: np.ndarray, out_a: np.ndarray, edges_b: np.ndarray) ->
 # Steps
 # ---------------------------------------------------------------------------
 
-def ring_alone(code: int) -> tuple[int, float, float]:
-    folder = RUN_DIR / f"alone_{code}"
-    deck = write_deck("case3_ring_alone.sp", folder, {"code": code}, ALONE_STOP)
+def ring_alone(code: int, template: str = "case3_ring_alone.sp", tag: str = "alone",
+               **params: float) -> tuple[int, float, float, float]:
+    folder = RUN_DIR / f"{tag}_{code}"
+    deck = write_deck(template, folder, {"code": code, **params}, ALONE_STOP)
     seconds = run(deck)
     data = read_columns(folder / "ring_alone.txt")
-    return code, mean_period(rising_edges(data[:, 0], data[:, 1], SETTLE)), seconds
+    settled = data[:, 0] >= SETTLE
+    supply = float(np.mean(data[settled, 2])) if data.shape[1] > 2 else params.get("supply", SUPPLY)
+    return code, mean_period(rising_edges(data[:, 0], data[:, 1], SETTLE)), seconds, supply
 
 
 def ring_pair(template: str, code_a: int, code_b: int, stop: float) -> dict:
@@ -157,6 +160,8 @@ def ring_pair(template: str, code_a: int, code_b: int, stop: float) -> dict:
         "pulling":   pulling,
         "counts":    sampled_counts(times, out_a, edges_b),
         "ripple":    float(np.ptp(supply[settled])),
+        "supply":    float(np.trapezoid(supply[settled], times[settled])
+                           / (times[settled][-1] - times[settled][0])),
         "span":      float(slip_times[-1] - slip_times[0]),
     }
 
@@ -175,6 +180,25 @@ def report(name: str, figures: dict, expected_hz: float) -> None:
           f"({figures['pulling'] / figures['detuning']:.4f} of detuning)")
     print(f"  sampled counts         {figures['counts']}")
     print(f"  supply ripple          {figures['ripple'] * 1e3:10.2f} mV peak to peak")
+    print(f"  mean block supply      {figures['supply']:10.5f} V")
+
+
+def static_checks(code_b: int, supply: float) -> None:
+    """Each ring alone at the shared run's mean supply, ideal and through its own network."""
+    source = SUPPLY - (SUPPLY - supply) / 2
+    jobs = [(code, "case3_ring_alone.sp", "dc", {"supply": round(supply, 6)})
+            for code in (CODES[0], code_b)]
+    jobs += [(code, "case3_ring_network.sp", "network", {"source": round(source, 6)})
+             for code in (CODES[0], code_b)]
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = list(pool.map(lambda job: ring_alone(job[0], job[1], job[2], **job[3]), jobs))
+    print("\nrings alone, codes " f"{CODES[0]} and {code_b}")
+    for label, pair in (("ideal supply at the shared run's mean", results[:2]),
+                        ("own 5 ohm, 1 nH, 5 pF network", results[2:])):
+        (_, fast, t_fast, v_fast), (_, slow, t_slow, v_slow) = pair
+        print(f"  {label:38s} periods {fast * 1e12:9.3f} {slow * 1e12:9.3f} ps  "
+              f"mean supply {v_fast:.5f} {v_slow:.5f} V  delta-mu {(slow - fast) / slow * 100:.4f} %  "
+              f"({t_fast:.0f} s, {t_slow:.0f} s)")
 
 
 def main() -> int:
@@ -189,7 +213,7 @@ def main() -> int:
         alone = list(pool.map(ring_alone, CODES))
     print("\nring alone, ideal supply, tt, 27 C")
     periods = {}
-    for code, period, seconds in alone:
+    for code, period, seconds, _ in alone:
         periods[code] = period
         print(f"  code {code:2d}  period {period * 1e12:10.3f} ps  "
               f"{1e-6 / period:8.3f} MHz  ({seconds:.0f} s)")
@@ -213,6 +237,7 @@ def main() -> int:
         separate = pool.submit(ring_pair, "case3_pair_separate.sp", CODES[0], code_b, stop)
         report("separate ideal supplies", separate.result(), expected_hz)
         report("one supply, 5 ohm and 1 nH, 5 pF on the block", shared.result(), expected_hz)
+    static_checks(code_b, shared.result()["supply"])
 
     print(f"\nwall time {time.monotonic() - wall:.0f} s")
     return 0

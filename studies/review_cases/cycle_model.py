@@ -90,6 +90,7 @@ class Block:
         self.pulling = pulling
         self.pulling_phase = pulling_phase
         self.last_b = 0.0
+        self.running = False
         self.edges_a: list[float] = []
         self.rng = np.random.default_rng(seed)
         self.normals = iter(())
@@ -145,6 +146,7 @@ class Block:
 
     def _start_rings(self, time: float) -> None:
         # Both rings leave the enable NAND together, so they restart in phase.
+        self.running = True
         self.edge_a = time
         self.last_b = time
         self.length_a = self._period_a(time)
@@ -286,7 +288,7 @@ class Block:
         events = sorted({when for wave in (inputs.enable, inputs.reset_n, inputs.trim_load)
                          for when, _ in wave.steps if start <= when <= stop})
         enabled = inputs.enable(start)
-        if enabled:
+        if enabled and not self.running:
             self._start_rings(start)
         if not inputs.reset_n(start):
             self._reset()
@@ -307,8 +309,10 @@ class Block:
                 self._arm_event()
             load_level = inputs.trim_load(when)
             now_enabled = inputs.enable(when)
-            if enabled and not now_enabled and self.logic.arming == "preset_high":
-                self.chain = [1] * CHAIN
+            if enabled and not now_enabled:
+                self.running = False
+                if self.logic.arming == "preset_high":
+                    self.chain = [1] * CHAIN
             if now_enabled and not enabled:
                 self._start_rings(when)
                 self._arm_event()
