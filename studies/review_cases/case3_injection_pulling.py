@@ -17,13 +17,16 @@ PHASES    = np.arange(8) / 8    # phase of the pulling law against the in-phase 
 LOCK_RULE = 1 / 272
 HELD      = Inputs(cal_hold=Wave(1))
 
-# Lock ranges, as a fraction of the period, against which the benches are tried
-PULLING   = (0.0, 0.001, 0.002, 0.003, 0.004)
+# Pulling strength as a fraction of the period, and the harmonic of the beat
+# phase that it acts on. The last entry is the 15th-harmonic term fitted to the
+# shared-supply ngspice run of case3_injection_pulling_spice.py.
+PULLING   = ((0.0, 1), (0.001, 1), (0.002, 1), (0.003, 1), (0.004, 1), (0.00164, 15))
 
 
-def short_window(pointer: int, pulling: float, phase: float) -> float:
+def short_window(pointer: int, pulling: tuple[float, int], phase: float) -> float:
     """Delta-mu from ring A's periods inside one short run."""
-    block = Block(MISMATCH, STEP, LOGIC, seed=21, pulling=pulling, pulling_phase=phase)
+    block = Block(MISMATCH, STEP, LOGIC, seed=21, pulling=pulling[0], pulling_harmonic=pulling[1],
+                  pulling_phase=phase)
     block.pointer = pointer
     block.run(WINDOW[1], HELD)
     edges = np.array([t for t in block.edges_a if WINDOW[0] <= t <= WINDOW[1]])
@@ -31,22 +34,24 @@ def short_window(pointer: int, pulling: float, phase: float) -> float:
     return 1 - period_a / PERIOD_B
 
 
-def bench_pointer(pulling: float, phase: float) -> int:
+def bench_pointer(pulling: tuple[float, int], phase: float) -> int:
     """The plan's calibration bench, the loop's rule on short-window periods."""
     return next(p for p in range(127) if short_window(p, pulling, phase) <= LOCK_RULE)
 
 
-def full_beats(pointer: int, pulling: float, phase: float) -> list[int]:
+def full_beats(pointer: int, pulling: tuple[float, int], phase: float) -> list[int]:
     """Captured counts over three whole beats of count 500 at a frozen pointer."""
-    block = Block(MISMATCH, STEP, LOGIC, seed=22, pulling=pulling, pulling_phase=phase)
+    block = Block(MISMATCH, STEP, LOGIC, seed=22, pulling=pulling[0], pulling_harmonic=pulling[1],
+                  pulling_phase=phase)
     block.pointer = pointer
     block.run(4 * 500 * PERIOD_B, HELD)
     return [c.count for c in block.captures]
 
 
-def hardware_loop(pulling: float, phase: float) -> dict:
+def hardware_loop(pulling: tuple[float, int], phase: float) -> dict:
     """The loop itself, reading beats of the pulled pair, then a drift of -0.13 %."""
-    block = Block(MISMATCH, STEP, LOGIC, seed=23, pulling=pulling, pulling_phase=phase)
+    block = Block(MISMATCH, STEP, LOGIC, seed=23, pulling=pulling[0], pulling_harmonic=pulling[1],
+                  pulling_phase=phase)
     block.run(2_000_000.0, until=lambda b: b.cal_done or b.cal_fail)
     pointer, delta_mu = block.pointer, block.delta_mu()
     after = len(block.captures)
@@ -68,11 +73,12 @@ def span(values, form: str = "6.1f") -> str:
     return f"{min(values):{form}}-{max(values):{form}}"
 
 
-def capture_row(pulling: float) -> float:
+def capture_row(pulling: tuple[float, int]) -> float:
     """Mean count at delta-mu 2 %, against the same pair unpulled."""
     counts = []
-    for strength in (pulling, 0.0):
-        block = Block(MISMATCH, STEP, LOGIC, seed=24, pulling=strength, pulling_phase=0.25)
+    for strength in (pulling[0], 0.0):
+        block = Block(MISMATCH, STEP, LOGIC, seed=24, pulling=strength,
+                      pulling_harmonic=pulling[1], pulling_phase=0.25)
         block.pointer = 13
         block.run(40_000.0, HELD)
         counts.append(np.mean([c.count for c in block.captures]))
@@ -81,25 +87,25 @@ def capture_row(pulling: float) -> float:
 
 def main() -> int:
     print(f"m = {MISMATCH * 100:.2f} %, s = {STEP * 100:.2f} %, jitter 1.5e-4, rings start in phase, "
-          f"pulling law K sin(2 pi (phi - psi)) on ring A, psi over {len(PHASES)} values")
+          f"pulling law K sin(2 pi (n phi - psi)) on ring A, psi over {len(PHASES)} values")
 
     # Plan as written
     print("\nPlan as written: calibration bench on a 140 ns window, capture row at delta-mu 2 %")
-    print(f"  {'K %':>5s} {'pointers':>9s} {'bench count':>13s} {'locked at bench pointer':>24s} "
+    print(f"  {'K %':>5s} {'n':>2s} {'pointers':>9s} {'bench count':>13s} {'locked at bench pointer':>24s} "
           f"{'capture row change':>19s}")
     chosen = {}
     for pulling in PULLING:
         pointers = [bench_pointer(pulling, phase) for phase in PHASES]
         chosen[pulling] = pointers
         counts = [mean_count(short_window(p, pulling, phase)) for p, phase in zip(pointers, PHASES)]
-        locked = sum(abs(MISMATCH + (63 - p) * STEP) < pulling for p in pointers)
+        locked = sum(abs(MISMATCH + (63 - p) * STEP) < pulling[0] for p in pointers)
         change = capture_row(pulling) - 1
-        print(f"  {pulling * 100:5.2f} {span(pointers, 'd'):>9s} {span(counts):>13s} "
+        print(f"  {pulling[0] * 100:5.2f} {pulling[1]:2d} {span(pointers, 'd'):>9s} {span(counts):>13s} "
               f"{locked:18d} of {len(PHASES)} {change * 100:18.2f}%")
 
     # Whole beats and the loop itself
     print("\nFix: 10 us (three beats of count 500) at the bench's pointer, and the loop itself")
-    print(f"  {'K %':>5s} {'no capture':>12s} {'count':>13s} {'loop pointer':>12s} "
+    print(f"  {'K %':>5s} {'n':>2s} {'no capture':>12s} {'count':>13s} {'loop pointer':>12s} "
           f"{'cal_done':>8s} {'loop count':>13s} {'no beat after drift':>19s} {'drifted count':>13s}")
     for pulling in PULLING:
         beats = [full_beats(p, pulling, phase) for p, phase in zip(chosen[pulling], PHASES)]
@@ -107,7 +113,7 @@ def main() -> int:
         means = [float(np.mean(counts)) if counts else None for counts in beats]
         loops = [hardware_loop(pulling, phase) for phase in PHASES]
         stopped = sum(loop["drifted"] is None for loop in loops)
-        print(f"  {pulling * 100:5.2f} {silent:7d} of {len(PHASES)} {span(means):>13s} "
+        print(f"  {pulling[0] * 100:5.2f} {pulling[1]:2d} {silent:7d} of {len(PHASES)} {span(means):>13s} "
               f"{span([l['pointer'] for l in loops], 'd'):>12s} "
               f"{sum(l['done'] for l in loops):3d} of {len(PHASES)} "
               f"{span([l['count'] for l in loops]):>13s} {stopped:14d} of {len(PHASES)} "

@@ -24,7 +24,8 @@ SETTLE     = 20e-9
 ALONE_STOP = 200e-9
 CODES      = (0, 7, 8, 9, 10, 11)
 TARGET     = 0.0035
-BEATS      = 2.15
+BEATS      = 2.6
+STAGES     = 15
 PARALLEL   = 2
 
 
@@ -103,10 +104,10 @@ def phase_slip(edges_a: np.ndarray, edges_b: np.ndarray) -> tuple[np.ndarray, np
     return times, cycles_a - cycles_b
 
 
-def pulling_fit(phase: np.ndarray) -> tuple[float, float]:
-    """Detuning and pulling amplitude per B period from a fit of the Adler law."""
+def pulling_fit(phase: np.ndarray, harmonic: int) -> tuple[float, float]:
+    """Detuning and pulling amplitude per B period, Adler's law on one harmonic."""
     step = np.diff(phase)
-    angle = 2 * np.pi * phase[:-1]
+    angle = 2 * np.pi * harmonic * phase[:-1]
     basis = np.column_stack([np.ones_like(angle), np.sin(angle), np.cos(angle)])
     coefficients, *_ = np.linalg.lstsq(basis, step, rcond=None)
     return float(coefficients[0]), float(np.hypot(coefficients[1], coefficients[2]))
@@ -144,7 +145,9 @@ def ring_pair(template: str, code_a: int, code_b: int, stop: float) -> dict:
     edges_b = rising_edges(times, out_b, SETTLE)
     period_a, period_b = mean_period(edges_a), mean_period(edges_b)
     slip_times, phase = phase_slip(edges_a, edges_b)
-    detuning, pulling = pulling_fit(phase)
+    detuning, pulling = pulling_fit(phase, 1)
+    _, stage_pulling = pulling_fit(phase, STAGES)
+    strongest = max(range(1, 2 * STAGES + 1), key=lambda n: pulling_fit(phase, n)[1])
     beat_hz = float(np.polyfit(slip_times, phase, 1)[0])
     settled = times >= SETTLE
     return {
@@ -158,6 +161,9 @@ def ring_pair(template: str, code_a: int, code_b: int, stop: float) -> dict:
         "beat_hz":   beat_hz,
         "detuning":  detuning,
         "pulling":   pulling,
+        "stage":     stage_pulling,
+        "strongest": strongest,
+        "slip_std":  float(np.std(np.diff(phase))),
         "counts":    sampled_counts(times, out_a, edges_b),
         "ripple":    float(np.ptp(supply[settled])),
         "supply":    float(np.trapezoid(supply[settled], times[settled])
@@ -175,9 +181,13 @@ def report(name: str, figures: dict, expected_hz: float) -> None:
     print(f"  phase slip over run    {figures['beats']:10.3f} beats in {figures['span'] * 1e9:.1f} ns")
     print(f"  beat frequency         {figures['beat_hz'] / 1e6:10.4f} MHz "
           f"({figures['beat_hz'] / expected_hz:.4f} of the rings alone)")
-    print(f"  Adler fit, detuning    {figures['detuning'] * 100:10.4f} % per B period")
-    print(f"  Adler fit, pulling     {figures['pulling'] * 100:10.5f} % per B period "
-          f"({figures['pulling'] / figures['detuning']:.4f} of detuning)")
+    print(f"  Adler fit, detuning    {figures['detuning'] * 100:10.4f} % per B period, "
+          f"spread of the slip {figures['slip_std'] * 100:.4f} %")
+    print(f"  pulling, 1st harmonic  {figures['pulling'] * 100:10.4f} % per B period "
+          f"({figures['pulling'] / figures['detuning']:.3f} of detuning)")
+    print(f"  pulling, harmonic {STAGES}   {figures['stage'] * 100:10.4f} % per B period "
+          f"({figures['stage'] / figures['detuning']:.3f} of detuning), "
+          f"strongest harmonic {figures['strongest']}")
     print(f"  sampled counts         {figures['counts']}")
     print(f"  supply ripple          {figures['ripple'] * 1e3:10.2f} mV peak to peak")
     print(f"  mean block supply      {figures['supply']:10.5f} V")

@@ -81,7 +81,8 @@ class Capture:
 class Block:
     def __init__(self, mismatch: float, step: float, logic: Logic = PLAN, seed: int = 1,
                  skew: float = 0.05, chain: tuple[int, int, int] = (0, 0, 0),
-                 jitter: float = JITTER, pulling: float = 0.0, pulling_phase: float = 0.0):
+                 jitter: float = JITTER, pulling: float = 0.0, pulling_phase: float = 0.0,
+                 pulling_harmonic: int = 1):
         self.mismatch = mismatch
         self.step = step
         self.logic = logic
@@ -89,6 +90,7 @@ class Block:
         self.jitter = jitter
         self.pulling = pulling
         self.pulling_phase = pulling_phase
+        self.pulling_harmonic = pulling_harmonic
         self.last_b = 0.0
         self.running = False
         self.edges_a: list[float] = []
@@ -137,7 +139,7 @@ class Block:
 
     def _period_a(self, time: float) -> float:
         # Injection pulling as in Adler's law, from the phase of A against B
-        phase = (time - self.last_b) / PERIOD_B - self.pulling_phase
+        phase = self.pulling_harmonic * (time - self.last_b) / PERIOD_B - self.pulling_phase
         pull = self.pulling * np.sin(2 * np.pi * phase) if self.pulling else 0.0
         return PERIOD_B * (1 - self.delta_mu() + pull) * (1 + self.jitter * self._normal())
 
