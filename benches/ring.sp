@@ -26,10 +26,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt = 12
 tran 50p 45n 0 50p
-wrdata ring_code0.txt v(out)
+wrdata ring_code0.txt v(out) i(Vdd)
 alterparam codebit = 1
 reset
 tran 50p 45n 0 50p
-wrdata ring_code63.txt v(out)
+wrdata ring_code63.txt v(out) i(Vdd)
 .endc
 .end

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# ring_freq.py -- frequency of bfd_ring from the ring bench's waveforms
+# ring_freq.py -- frequency and current of bfd_ring from its waveforms
 # ---------------------------------------------------------------------------
 
 import os
@@ -9,20 +9,23 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bfd.measure import MeasureError, frequency_mhz, read_wrdata, rising_edges  # noqa: E402
+from bfd.measure import (MeasureError, frequency_mhz, mean_value,  # noqa: E402
+                         read_wrdata, rising_edges)
 
 WINDOW = (15e-9, 45e-9)
 FILES  = ("ring_code0.txt", "ring_code63.txt")
 
 
-def measure(folder: Path, supply: float) -> list[float]:
-    figures = []
+def measure(folder: Path, supply: float) -> list[tuple[str, float]]:
+    frequencies, currents = [], []
     for name in FILES:
-        rows = read_wrdata(folder / name, ["time", "v(out)"])
+        rows = read_wrdata(folder / name, ["time", "v(out)", "i(Vdd)"])
         times = [row[0] for row in rows]
-        values = [row[1] for row in rows]
-        figures.append(frequency_mhz(rising_edges(times, values, supply, *WINDOW)))
-    return figures
+        frequencies.append(frequency_mhz(rising_edges(times, [row[1] for row in rows],
+                                                      supply, *WINDOW)))
+        # the source current of Vdd is negative while it feeds the cell
+        currents.append(-1e6 * mean_value(times, [row[2] for row in rows], *WINDOW))
+    return [("freq_mhz", f) for f in frequencies] + [("idd_ua", i) for i in currents]
 
 
 def main() -> int:
@@ -37,8 +40,8 @@ def main() -> int:
     except MeasureError as error:
         print(f"ring_freq: {error}", file=sys.stderr)
         return 1
-    for value in figures:
-        print(f"freq_mhz = {value:.3f}")
+    for name, value in figures:
+        print(f"{name} = {value:.3f}")
     return 0
 
 

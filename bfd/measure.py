@@ -90,3 +90,22 @@ def frequency_mhz(edges: list[float]) -> float:
     if len(edges) < 3:
         return 0.0
     return (len(edges) - 1) / (edges[-1] - edges[0]) / 1e6
+
+
+def mean_value(times: list[float], values: list[float], start: float, stop: float) -> float:
+    """Time average of a sampled signal over start to stop, by trapezoids."""
+    if not start < stop:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is empty")
+    if times[0] > start or times[-1] < stop:
+        raise MeasureError(f"waveform covers {times[0]:.4g} to {times[-1]:.4g} s, "
+                           f"not the window {start:.4g} to {stop:.4g} s")
+    total = 0.0
+    for k in range(1, len(times)):
+        t0, t1 = max(times[k - 1], start), min(times[k], stop)
+        if t1 <= t0:
+            continue
+        span = times[k] - times[k - 1]
+        v0 = values[k - 1] + (values[k] - values[k - 1]) * (t0 - times[k - 1]) / span
+        v1 = values[k - 1] + (values[k] - values[k - 1]) * (t1 - times[k - 1]) / span
+        total += 0.5 * (v0 + v1) * (t1 - t0)
+    return total / (stop - start)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from bfd.measure import MeasureError, frequency_mhz, read_wrdata, rising_edges
+from bfd.measure import MeasureError, frequency_mhz, mean_value, read_wrdata, rising_edges
 
 ROOT      = Path(__file__).resolve().parent.parent
 RING_GOOD = ROOT / "tests" / "cases" / "ring" / "good"
@@ -22,6 +22,7 @@ POST      = ROOT / "benches" / "ring_freq.py"
 VDD     = 1.8
 WINDOW  = (15e-9, 45e-9)
 COLUMNS = ["time", "v(out)"]
+BENCH_COLUMNS = ["time", "v(out)", "i(Vdd)"]
 
 # The good bench files are trapezoid waves, 0 to 1.8 V with 0.1 ns ramps, whose
 # mid-supply crossings fall at k * period + 0.55 ns, written in the layout
@@ -77,10 +78,10 @@ def write(tmp_path: Path, text: str, name: str = "wave.txt") -> Path:
 
 
 def test_read_good_file():
-    rows = read_wrdata(RING_GOOD / "ring_code0.txt", COLUMNS)
-    assert rows[0] == (0.0, 0.0)
+    rows = read_wrdata(RING_GOOD / "ring_code0.txt", BENCH_COLUMNS)
+    assert rows[0] == (0.0, 0.0, -2.0e-4)
     assert rows[-1][0] == pytest.approx(45e-9)
-    assert all(len(row) == 2 for row in rows)
+    assert all(len(row) == 3 for row in rows)
     assert all(a[0] < b[0] for a, b in zip(rows, rows[1:]))
 
 
@@ -316,13 +317,14 @@ def test_post_good():
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines == [f"freq_mhz = {GOOD['ring_code0.txt']:.3f}",
-                     f"freq_mhz = {GOOD['ring_code63.txt']:.3f}"]
-    assert lines == ["freq_mhz = 312.500", "freq_mhz = 243.902"]
+                     f"freq_mhz = {GOOD['ring_code63.txt']:.3f}",
+                     "idd_ua = 200.000", "idd_ua = 150.000"]
+    assert lines[:2] == ["freq_mhz = 312.500", "freq_mhz = 243.902"]
 
 
 def test_post_good_files_read_alike():
     for name, mhz in GOOD.items():
-        rows = read_wrdata(RING_GOOD / name, COLUMNS)
+        rows = read_wrdata(RING_GOOD / name, BENCH_COLUMNS)
         edges = rising_edges([r[0] for r in rows], [r[1] for r in rows], VDD, *WINDOW)
         assert frequency_mhz(edges) == pytest.approx(mhz, abs=1e-6)
 
@@ -372,3 +374,27 @@ def test_post_vdd_not_finite():
     result = run_post(RING_GOOD, "nan")
     assert result.returncode != 0
     assert figures(result.stdout) == []
+
+
+# ---------------------------------------------------------------------------
+# Mean over a window
+# ---------------------------------------------------------------------------
+
+def test_mean_of_a_ramp_is_its_midpoint():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert mean_value(times, values, 1.0, 3.0) == pytest.approx(2.0)
+    assert mean_value(times, values, 0.5, 1.5) == pytest.approx(1.0)
+
+
+def test_mean_picks_up_a_step_inside_the_window():
+    times = [0.0, 1.0, 1.000001, 4.0]
+    values = [0.0, 0.0, 3.0, 3.0]
+    assert mean_value(times, values, 0.0, 4.0) == pytest.approx(2.25, rel=1e-5)
+
+
+@pytest.mark.parametrize("start, stop", [(-1.0, 2.0), (1.0, 5.0), (2.0, 2.0), (3.0, 1.0)])
+def test_mean_refuses_a_bad_window(start, stop):
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    with pytest.raises(MeasureError):
+        mean_value(times, [1.0] * 5, start, stop)
