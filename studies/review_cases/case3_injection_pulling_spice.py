@@ -3,6 +3,7 @@
 # case3_injection_pulling_spice.py -- two rings on one supply, ngspice
 # ---------------------------------------------------------------------------
 
+import argparse
 import hashlib
 import os
 import re
@@ -135,9 +136,10 @@ def ring_alone(code: int, template: str = "case3_ring_alone.sp", tag: str = "alo
     return code, mean_period(rising_edges(data[:, 0], data[:, 1], SETTLE)), seconds, supply
 
 
-def ring_pair(template: str, code_a: int, code_b: int, stop: float) -> dict:
-    folder = RUN_DIR / template.removesuffix(".sp")
-    deck = write_deck(template, folder, {"codea": code_a, "codeb": code_b}, stop)
+def ring_pair(template: str, code_a: int, code_b: int, stop: float, **params: float) -> dict:
+    tag = "".join(f"_{name}{value:g}" for name, value in params.items())
+    folder = RUN_DIR / (template.removesuffix(".sp") + tag)
+    deck = write_deck(template, folder, {"codea": code_a, "codeb": code_b, **params}, stop)
     seconds = run(deck)
     data = read_columns(folder / "pair.txt")
     times, out_a, out_b, supply = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
@@ -172,15 +174,15 @@ def ring_pair(template: str, code_a: int, code_b: int, stop: float) -> dict:
     }
 
 
-def report(name: str, figures: dict, expected_hz: float) -> None:
+def report(name: str, figures: dict, expected_hz: float | None) -> None:
     print(f"\n{name} ({figures['seconds']:.0f} s of ngspice)")
     print(f"  period A, B            {figures['period_a'] * 1e12:10.3f} {figures['period_b'] * 1e12:10.3f} ps")
     print("  period A by quarter    " + " ".join(f"{p * 1e12:9.3f}" for p in figures["quarter_a"]) + " ps")
     print("  period B by quarter    " + " ".join(f"{p * 1e12:9.3f}" for p in figures["quarter_b"]) + " ps")
     print(f"  delta-mu from periods  {figures['delta_mu'] * 100:10.4f} %")
     print(f"  phase slip over run    {figures['beats']:10.3f} beats in {figures['span'] * 1e9:.1f} ns")
-    print(f"  beat frequency         {figures['beat_hz'] / 1e6:10.4f} MHz "
-          f"({figures['beat_hz'] / expected_hz:.4f} of the rings alone)")
+    against = f" ({figures['beat_hz'] / expected_hz:.4f} of the rings alone)" if expected_hz else ""
+    print(f"  beat frequency         {figures['beat_hz'] / 1e6:10.4f} MHz{against}")
     print(f"  Adler fit, detuning    {figures['detuning'] * 100:10.4f} % per B period, "
           f"spread of the slip {figures['slip_std'] * 100:.4f} %")
     print(f"  pulling, 1st harmonic  {figures['pulling'] * 100:10.4f} % per B period "
@@ -202,7 +204,7 @@ def static_checks(code_b: int, supply: float) -> None:
              for code in (CODES[0], code_b)]
     with ThreadPoolExecutor(PARALLEL) as pool:
         results = list(pool.map(lambda job: ring_alone(job[0], job[1], job[2], **job[3]), jobs))
-    print("\nrings alone, codes " f"{CODES[0]} and {code_b}")
+    print(f"\nrings alone, codes {CODES[0]} and {code_b}")
     for label, pair in (("ideal supply at the shared run's mean", results[:2]),
                         ("own 5 ohm, 1 nH, 5 pF network", results[2:])):
         (_, fast, t_fast, v_fast), (_, slow, t_slow, v_slow) = pair
@@ -211,12 +213,32 @@ def static_checks(code_b: int, supply: float) -> None:
               f"({t_fast:.0f} s, {t_slow:.0f} s)")
 
 
+def decap_sweep(decaps: list[float], code_b: int, stop: float) -> None:
+    """The shared-supply pair again with other decoupling capacitors."""
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        runs = [(decap, pool.submit(ring_pair, "case3_pair_shared.sp", CODES[0], code_b, stop,
+                                    cdec=decap * 1e-12)) for decap in decaps]
+        for decap, job in runs:
+            report(f"one supply, 5 ohm and 1 nH, {decap:g} pF on the block", job.result(), None)
+
+
 def main() -> int:
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--decaps", type=float, nargs="+", metavar="PF",
+                        help="only rerun the shared pair with these decoupling capacitors")
+    parser.add_argument("--code-b", type=int, default=9)
+    parser.add_argument("--stop-ns", type=float, default=3475.0)
+    args = parser.parse_args()
     RUN_DIR.mkdir(parents=True, exist_ok=True)
     shutil.copy(NETLIST, RUN_DIR / "bfd_ring.spice")
     digest = hashlib.sha256((RUN_DIR / "bfd_ring.spice").read_bytes()).hexdigest()[:16]
     print(f"netlist copied to {RUN_DIR}, sha256 {digest}")
     wall = time.monotonic()
+
+    if args.decaps:
+        decap_sweep(args.decaps, args.code_b, args.stop_ns * 1e-9)
+        print(f"\nwall time {time.monotonic() - wall:.0f} s")
+        return 0
 
     # Rings alone
     with ThreadPoolExecutor(PARALLEL) as pool:

@@ -62,8 +62,9 @@ def main() -> int:
         firsts = np.array([restart(logic, count, 1.25, seed=900 + k, stale=None)[0]
                            for k in range(RESTARTS)])
         wrong = np.abs(firsts / mean_count(1 / (count + 1)) - 1) > 0.1
+        near = f", wrong ones near {np.median(firsts[wrong]):.0f}" if wrong.any() else ""
         print(f"  {name:46s} {wrong.sum():3d}/{RESTARTS}  first counts "
-              f"{firsts.min()}-{firsts.max()}, wrong ones near {np.median(firsts[wrong]) if wrong.any() else 0:.0f}")
+              f"{firsts.min()}-{firsts.max()}{near}")
 
     # Capture row with a disable and re-enable step
     print("\nCapture bench with enable off and on again at mean count 50, skew 1.25 ns, resolved bit 0")

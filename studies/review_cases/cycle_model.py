@@ -120,7 +120,6 @@ class Block:
         self.load_sync = [0, 0, 0]
 
         self.captures: list[Capture] = []
-        self.loads: list[float] = []
 
     # -----------------------------------------------------------------------
     # Rings
@@ -210,7 +209,6 @@ class Block:
     def _clock_pointer(self, time: float, inputs: Inputs, judged: int) -> None:
         if self.logic.load == "capture" and inputs.trim_load(time):
             self.pointer = inputs.trim_in(time) & 0x7F
-            self.loads.append(time)
             return
 
         # Each flop sees the raw inputs at its own sampling instant
@@ -253,7 +251,6 @@ class Block:
         load_edge = logic.load == "synchronised" and self.load_sync[1] and not self.load_sync[2]
         if load_edge:
             self.pointer = inputs.trim_in(time) & 0x7F
-            self.loads.append(time)
             self._arm_event()
 
         # Counter, arming and capture

@@ -1,0 +1,385 @@
+Design review
+=============
+
+The block has two ring oscillators with 6-bit varactor trim banks, a sampler,
+a 10-bit counter, a capture register and a calibration loop. Only bfd_ring (one
+ring with its trim bank) is built so far. Most findings therefore wait for
+benches and cells that do not exist yet, and each such row names the bench or
+row that will cover it. The plan of record is "BFD TRNG Core Generator:
+Architecture", and a section number below refers to it unless another document
+is named.
+
+1 Findings of the first review
+------------------------------
+
+The findings of "Design review of the architecture" (section 1) are listed
+below with the fix that the plan carries and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - Mismatch that the trim compensates at 27 °C returns at other supplies
+       and temperatures, because its threshold part scales with gm/ID and the
+       varactor step does not. A part with a mismatch of 1σ of the old budget
+       left 200 to 500 at 1.62 V and -40 °C, while the old drift row ran with
+       m = 0 and passed.
+     - high
+     - Threshold σ(ΔT/T) near 0.1 % from large-area stage devices, a ring near
+       200 MHz at tt, a lock threshold of 272 that centres the drift margin,
+       track mode and the binding row drift_mc.
+     - Not covered yet. The drift and drift_mc rows (drift bench on bfd_osc),
+       the 500-sample make target and the track case of the loop bench will
+       cover it. Case 3 below shows that pulling through the supply narrows the
+       low side of this margin.
+   * - R2
+     - The first capture after reset, a load or enable counts a partial beat,
+       so the capture row failed on a clean design and a restored pointer with
+       the loop free locked one step high.
+     - high
+     - Arming. The first beat after reset_n, trim_load or enable only restarts
+       the counter.
+     - Not covered yet. The capture row (capture bench on bfd_core) and the
+       load case of the loop bench will cover it. Cases 2 and 5 below show two
+       ways in which arming as written still fails.
+   * - R3
+     - The CI budget did not close with five corners, 64-code trim runs at fine
+       steps and a 40-sample calibration, and the planned total alone exceeded
+       60 minutes on 2 cores.
+     - high
+     - Three corners per kit, a continuous PWL trim sweep, startup on bfd_osc,
+       drift with an internal grid and measured costs in step 1.
+     - Partly covered. "Flow costs of the SKY130 block" measures the checks
+       and the ring bench on extracted bfd_ring and rewrites the budget of the
+       whole block. At its estimates the budget does not close, so it stands
+       open as plan:budget:ci until bfd_osc is timed.
+   * - R4
+     - Full-block runs were far over budget, and a capture run at the slow
+       corner exceeded the 30-minute run limit of signoff.
+     - high
+     - Capture at the typical and fast corners with the beat phase preset, and
+       bfd_core timed before step 5 with its minutes set from the measurement.
+     - Not covered yet. The measured run time of bfd_core before step 5 and the
+       capture row at tt and ff_hot will cover it.
+   * - R5
+     - A bisection on the count 1/\|Δμ\| crosses the pole where Δμ changes sign,
+       so a negative mismatch led the search away from the lock point and gave
+       a false calibration failure.
+     - medium
+     - Search on the signed Δμ ≤ 1/272, with pointer 0 handled as the hardware
+       does.
+     - Not covered yet. The unit test of the calibration search with m of both
+       signs against a step-by-step replay of the loop's rule (step 6) will
+       cover it.
+   * - R6
+     - Two planted faults voided runs instead of failing rows. A latched ring
+       left the period measurement empty, and a cut restart net had no DC path.
+     - medium
+     - The ring bench counts crossings in a fixed window and prints 0 for a
+       stalled ring, the capture bench prints 0 for missing captures, and
+       rshunt = 1e12.
+     - Partly covered. The ring bench (ring.sp with ring_freq.py) counts
+       full-swing edges in a fixed window and prints 0 for a stalled ring, and
+       the sign-off SPICE options carry rshunt = 1e12. The sign-off
+       configuration plants the stage-short fault against the ring_freq row.
+       The capture bench's 0 for missing captures and the counter-reset fault
+       are not covered yet and come with the capture bench in step 5.
+   * - R7
+     - The current budget under-counted the flip-flops clocked at ring B, so
+       the matched design exceeded the 1.5 mA limit at the fast corner.
+     - medium
+     - A logic budget of 0.45 mA with gated clocks on the capture and loop
+       flops, and a lower ring frequency.
+     - Not covered yet. The current row on bfd_core at the fast corner will
+       cover it. The synchronisers and the fresh-sample flag added by cases 2,
+       4 and 5 run on the free-running ring B clock and must be counted in the
+       logic budget.
+   * - R8
+     - Both jitter stretch rows are out of reach by construction, because
+       kT/C jitter and Pelgrom mismatch both scale as C^-1/2.
+     - medium
+     - Kept as stretch rows with the bound and the best figure recorded, and
+       no binding row is traded toward them.
+     - Not covered yet. The jitter bench on bfd_osc (step 4) and three
+       recorded attempts before a release will cover it.
+   * - R9
+     - The trnoise check compared white noise with a .noise integral that
+       flicker dominated, so sources sized to pass would inflate σ.
+     - medium
+     - Sources sized from the white floor at ten times the flicker corner and
+       compared over a band where flicker is under 5 % of white.
+     - Not covered yet. The trnoise comparison test of the jitter step
+       (step 4) will cover it.
+   * - R10
+     - The calibration rows were measured without the loop, so a comparator
+       that reads the previous capture would lock one pointer late and still
+       pass.
+     - medium
+     - The loop logic as its own extracted cell bfd_loop, with a stimulated
+       bench and the binding row calibration_logic.
+     - Not covered yet. The calibration_logic row (loop bench on bfd_loop,
+       step 6) will cover the logic. Case 1 below shows that the plan as
+       written wires exactly this fault into the core, where a stimulated bench
+       of bfd_loop cannot see it, so a closed-loop run is added.
+   * - R11
+     - The model's count and the circuit's count differ by 1.5 counts, which
+       moves the bit bias at the operating point.
+     - medium
+     - A second model stream with the circuit's count definition for the
+       operating-point statistics.
+     - Not covered yet. The model test of that stream (step 2) and the
+       behavioural Verilog model within 0.2 counts of it (step 8) will cover
+       it.
+
+2 Cases of the second review
+----------------------------
+
+The five cases of the second review were checked against the plan's own text
+and run on models of the rules as the plan states them. The models step on the
+rising edges of ring B, with a period of 5 ns for ring B and 5 ns times
+(1 - Δμ) for ring A, Gaussian period jitter of σ/T = 1.5e-4 and seeded draws.
+The sampler, the two resolving flops, the guard of 8, arming, capture and the
+loop follow the plan, and each fix is a switch of the same model. Case 3 was
+also probed with ngspice (section 2.1 below).
+
+Each row below gives the figures that the named study script printed for the
+plan as written, the verdict, the rule that the design must follow and its
+status. No part that a case concerns is built yet, so each rule is the
+description that the future part must meet, and each case carries the pending
+key shown until that part meets it. Cases 3, 4 and 5 were run with the fix of
+case 1 in place, so that each shows its own fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 14 26 10
+
+   * - Case
+     - Plan as written
+     - Verdict
+     - Rule
+     - Status
+   * - 1. The loop compares the capture register, which still holds the
+       previous count on the capture edge, so it decides one capture late and
+       locks one pointer past the first pointer whose count reaches 272.
+     - case1_loop_reads_previous_count.py. At s = 0.1 % with pointers at Δμ
+       of 0.37, 0.27 and 0.17 %, the loop locked at pointer 62 with a mean
+       count of 587.2 and cal_done high (369.6 at pointer 61 with the fix).
+       Over 60 values of m at s = 0.04 % the locked counts were 277.7 to 348.1
+       and the low-side drift margin 0.087 % (271.2 to 305.1 and 0.127 % with
+       the fix). At s = 0.1 %, 23 of 60 locked with the count outside 200 to
+       500, up to 605.3 (none with the fix).
+     - Holds. Section 1.4 compares count, which section 1.1 defines as the
+       last captured count, and section 1.3 clocks the loop on the capture
+       edge. The loop bench drives bfd_loop with its own counts and
+       cannot see this wiring.
+     - The comparison reads the counter value that is captured on the same
+       edge. A closed-loop run of counter, capture register and loop checks the
+       final pointer.
+     - Not built yet (plan:case:1)
+   * - 2. A short trim_load never reaches the pointer, because the pointer
+       flops are clocked only on capture edges and the first beat after a load
+       only arms the counter.
+     - case2_trim_load_missed.py. With m = 0, s = 0.04 %, cal_hold high and a
+       100 ns trim_load with trim_in = 54, the pointer stayed at 0 for all 40
+       pulse phases and the mean count was 38.7 instead of 276.8. The load was
+       taken only with pulses of 400 ns or longer, two beats of 193 ns at
+       pointer 0. The capture bench with the load missed (trim_in = 13) read 39,
+       38 and 39, a ratio of 0.958 to 0.983 to 1/Δμ, and the row passed. With
+       the fix the pointer took 54 for all 40 phases, also with 15 ns pulses.
+     - Holds. The plan gives the load no clock edge of its own (sections 1.1
+       and 1.3).
+     - trim_load is synchronised to the free-running ring B clock, and its
+       synchronised rising edge clocks the pointer flops once with trim_in and
+       arms the counter, without a capture. trim_load is held for at least
+       three ring B periods. The capture bench checks that trim_out equals
+       trim_in.
+     - Not built yet (plan:case:2)
+   * - 3. Rings that pull toward each other near the operating point pass every
+       binding row, because the calibration and drift benches infer the count
+       from ring periods in a short window and the capture row runs at
+       Δμ = 2 %.
+     - case3_injection_pulling_spice.py. Two schematic rings at Δμ = 0.366 % on
+       one supply with 5 pF of decoupling beat at 0.6640 MHz against 0.7525 MHz
+       on separate ideal supplies, with one complete count of 309 against 274
+       (section 2.1 below). They did not lock.
+       case3_injection_pulling.py. With an assumed lock range of 0.4 %, the
+       plan's 140 ns bench reported 274.3 to 317.5 while its pointer lay inside the
+       lock range for 4 of 8 coupling phases, and the capture row's count moved
+       by 2.08 %. The loop itself locked at 299.4 to 300.3 with cal_done high,
+       and a drift of -0.13 % in Δμ then stopped the beats in 8 of 8 runs.
+       With the probe's pulling the same drift gave 457 to 613, against 429
+       without pulling.
+     - Partly. No binding row sees pulling, and the probe shows that one
+       supply with 5 pF of decoupling slows the beat by 12 % at the operating
+       point. The loop does not wait forever after reset, because it judges
+       real beats and locks before the pair enters the lock range. The failure
+       shows instead as lost drift margin.
+     - At least one full beat of the ring pair at the calibrated pointer is
+       simulated with both rings on one supply through a realistic impedance,
+       and CI fails outside 200 to 500. This runs on extracted bfd_osc in
+       step 3 and on bfd_core in step 5.
+     - Not built yet (plan:case:3)
+   * - 4. cal_hold and track reach the pointer flops without synchronisers, so
+       a release of cal_hold near a capture edge lets some pointer bits step
+       while others hold.
+     - case4_unsynchronised_hold.py. With m = -0.1 %, s = 0.04 %, pointer 31
+       and cal_hold released within 30 ps of a capture edge (40 ps spread of the
+       flops' sampling instants), the pointer after that edge was neither 31
+       nor 32 in 489 of 1000 runs (57 values from 0 to 63). The loop then
+       locked with the count outside 200 to 500 in 55 of 1000 runs, 22 of them
+       at pointer 63 with a count of 1000.0 and Δμ = -0.10 %. A release at a
+       random instant hits the window with a probability of 9.6e-5. With the
+       fix every run held 31 on that edge and locked at pointer 52.
+     - Holds, at a low rate per release. The plan leaves the synchronisation of
+       the outputs to the system (section 1.1) and says nothing of the inputs.
+     - cal_hold and track pass through two-flop synchronisers on the
+       free-running ring B clock before any loop logic uses them. trim_in is
+       stable while trim_load is high.
+     - Not built yet (plan:case:4)
+   * - 5. The sampler flops keep their last value while enable is low. A stale
+       0 followed by a fresh 1 after the restart looks like a beat, uses up
+       the arming, and the next beat is captured as a partial count.
+     - case5_stale_sampler_bit.py. Locked at a mean count of 300 with the
+       resolved bit 0 when enable fell, the first capture after the restart
+       was 297, 270, 225 and 180 for a clock-to-data skew at the sampler of
+       0.05, 0.5, 1.25 and 2.0 ns. Over 200 restarts at random instants with
+       1.25 ns skew, 113 gave a first count more than 10 % low (near 225). The
+       capture row with a disable and re-enable step read 38, 50 and 50 at a
+       mean count of 50 and failed. With the fix none of the 200 was wrong.
+     - Holds. Section 1.3 arms on the first beat after enable rises, but does
+       not require that beat to come from samples taken after the restart.
+     - After enable, reset or a load, the counter is armed only by a beat
+       that follows a fresh low sample. The capture bench includes a disable
+       and re-enable sequence.
+     - Not built yet (plan:case:5)
+
+2.1 Supply probe of case 3
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The probe (case3_injection_pulling_spice.py) ran two instances of the schematic
+netlist of bfd_ring, as built with a trim unit of 0.42 by 0.22 um before the
+unit was lengthened to 0.25 um, on SKY130 tt at 27 °C, with reltol = 1e-4, a maximum time
+step of 25 ps and one thread a run. Alone on an ideal supply, ring A at code 0
+ran at 4845.857 ps (206.362 MHz) and ring B at code 9 at 4863.658 ps, a Δμ of
+0.366 % at 0.041 % a step. Code 9 is the code nearest to a Δμ of 0.35 %. The
+shared supply is an ideal 1.8 V source behind 5 ohm and 1 nH, which stand for
+the supply grid, a bond wire and the package, with a decoupling capacitor on the
+block node. A value of 5 pF was taken as the nominal case, and 1 pF and 20 pF
+bracket it. The ground is ideal and the substrate is not modelled, so the probe
+couples the rings through VDD only. Note that the block's own supply straps
+(section 1.5) still meet at the one VDD pin. Each run covered
+3,475 ns, that is 2.3 to 2.7 beats.
+
+The results are listed below. The pulling figures are the amplitudes of a
+fit of Adler's law to the slip of the beat phase on each B period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - Separate ideal supplies
+     - One supply, 1 pF
+     - One supply, 5 pF
+     - One supply, 20 pF
+   * - Period of ring A, ring B (ps)
+     - 4845.037, 4862.767
+     - 4848.961, 4867.154
+     - 4864.038, 4879.797
+     - 4862.091, 4879.744
+   * - Δμ from the mean periods
+     - 0.3646 %
+     - 0.3738 %
+     - 0.3229 %
+     - 0.3618 %
+   * - Beat frequency from the phase difference
+     - 0.7525 MHz
+     - 0.7709 MHz
+     - 0.6640 MHz
+     - 0.7440 MHz
+   * - Complete count of A sampled on B
+     - 274
+     - 267
+     - 309
+     - 276
+   * - Spread of the slip per B period
+     - 0.0216 %
+     - 0.0191 %
+     - 0.1161 %
+     - 0.0354 %
+   * - Pulling on the first harmonic
+     - 0.0007 %
+     - 0.0004 %
+     - 0.0126 %
+     - 0.0013 %
+   * - Pulling on the 15th harmonic
+     - 0.0211 %
+     - 0.0032 %
+     - 0.1664 %
+     - 0.0446 %
+   * - Supply ripple, peak to peak
+     - none
+     - 30.94 mV
+     - 11.70 mV
+     - 3.76 mV
+   * - ngspice time for 3,475 ns
+     - 674 s
+     - 854 s
+     - 687 s
+     - 698 s
+
+The rings kept beating in every run, so they did not lock at a Δμ of 0.366 %.
+With 5 pF the beat ran 12 % slower than on separate supplies, and the single
+complete count rose from 274 to 309. The pulling acts on the 15th harmonic of
+the beat phase, once for every stage transition of the 15-stage ring. The
+0.0211 % on separate supplies is the floor of the fit, set by the time grid that
+the simulator shares between the rings. The slower beat is not a static supply
+effect, because each ring alone at the shared run's mean supply of 1.79712 V gave
+a Δμ of 0.3651 % on an ideal source and 0.3677 % behind its own 5 ohm, 1 nH and
+5 pF. Adler's law with a detuning of 0.3651 % and a pulling of 0.1664 % gives a
+mean slip of 0.325 %, close to the 0.323 % measured. On this network the rings
+would lock at a Δμ below about 0.17 %. With 1 pF the pulling fell to the floor
+but the beat ran 2.4 % faster, and with 20 pF the beat ran 1.1 % slower. The
+coupling thus depends strongly on the decoupling, and the extracted layout will
+change it again, so these figures hold for this schematic and these networks
+only. The shared run with 5 pF took 687 s for 3,475 ns, about 0.2 s of one core
+per simulated ns, so one beat at a count of 300 (about 1,500 ns) costs about
+5 core-minutes on the schematic pair.
+
+3 Rules added by the second review
+----------------------------------
+
+The rules below are added to the plan as requirements of the parts that are not
+built yet.
+
+1. The calibration loop must judge the counter value that is captured on the
+   same ring B edge, and never the capture register.
+2. A closed-loop run of counter, capture register and loop must check that the
+   final pointer is the first pointer whose captured count reaches 272.
+3. trim_load must pass through a synchroniser on the free-running ring B clock,
+   and its synchronised rising edge must load trim_in into the pointer once,
+   without a capture, and arm the counter.
+4. trim_load must stay high for at least three ring B periods, and trim_in must
+   be stable while trim_load is high.
+5. The capture bench must check that trim_out equals trim_in after the load.
+6. cal_hold and track must pass through two-flop synchronisers on the
+   free-running ring B clock before any loop logic uses them.
+7. After enable rises, after reset_n is released and after a load, the counter
+   must be armed only by a rising edge of the resolved beat signal that follows
+   a low sample taken after that event.
+8. The capture bench must include a disable and re-enable sequence and judge
+   the first three captures after it.
+9. At least one full beat of the ring pair at the calibrated pointer must be
+   simulated with both rings on one supply through a realistic impedance, on
+   extracted bfd_osc in step 3 and on bfd_core in step 5, and CI must fail when
+   the count lies outside 200 to 500 or no beat completes.
+10. The cost of the full-beat run of rule 9 must be measured on the extracted
+    cells and entered in the flow budget.
+11. The current budget of the logic must include the flip-flops that the
+    synchronisers and the arming rule add on the free-running ring B clock.
