@@ -1,0 +1,71 @@
+Changes to the plan
+===================
+
+The changes below were made to "BFD TRNG Core Generator: Architecture" while
+the SKY130 ring was built. Each gives the change and the measurement behind
+it. The plan's other sections stand as written.
+
+1 Changes
+---------
+
+The changes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Id
+     - Change
+     - Basis
+   * - C1
+     - The trim units sit only on the 14 nodes that inverters drive, five
+       sites to a node (63 units and 7 dummies). The NAND2 output carries
+       none. Dummy units have their source and drain on vdd, so they stay in
+       depletion. For k stages the sites per node are 63/(k - 1) rounded up.
+     - The series pull-down of the NAND2 is half as strong as an inverter's,
+       so a unit on its output would weigh more than the others and could
+       break monotonicity at a major carry.
+   * - C2
+     - Each code line is driven by an inverter from its code bit, so a high
+       bit adds capacitance and the period rises with the code (code 0 is
+       fastest, as section 1.2 needs for pointer 0).
+     - The trim_monotonic row asks for the period to rise with the code.
+   * - C3
+     - The stage row is folded: stages 1 to 8 take every second position and
+       stages 9 to 15 the positions between, so every link spans two
+       positions. Drains rise on met2 spines, and every source and drain
+       column is strapped in met1.
+     - Equal link lengths keep the node loads equal. The li of a contact
+       column alone is too resistive to carry the drain current.
+   * - C4
+     - Trim unit 0.42 by 0.25 um (0.412 fF switched over the full swing).
+     - Mean step of codes 0 to 63 on the extracted ring: 0.040% at tt,
+       0.035% at ss_cold and 0.044% at ff_hot (ring bench).
+   * - C5
+     - The ring runs at 161.6 MHz at tt, 116.1 MHz at ss_cold and 185.6 MHz
+       at ff_hot at code 0 (157.7, 113.6 and 180.6 MHz at code 63), where the
+       plan budgets 200 MHz at tt and 0.6 and 1.45 times that at the slow and
+       fast corners.
+     - Extracted wiring and junction capacitance cost 13% and resistance 7%
+       against the drawn netlist (200.0 MHz). The fast corner is hot, which
+       offsets its speed. The slow corner keeps 14% above the 100 MHz limit.
+   * - C6
+     - The sign-off SPICE options carry ``klu`` besides ``rshunt=1e12``.
+     - The KLU solver ran the ring bench 5 to 6 times faster than the default
+       sparse solver and printed the same figures.
+   * - C7
+     - The trim bench runs at a maximum time step of 50 ps, with
+       reltol = 1e-4 where its deck sets it.
+     - The time-step study of "Flow costs of the SKY130 block", section 2.
+   * - C8
+     - The CI budget of the plan is replaced by the budget of "Flow costs of
+       the SKY130 block", section 4, given as simulated time per bench.
+     - Measured costs of bfd_ring. At its estimates the budget of the whole
+       block does not close (about 480 core-minutes a kit), and it stands
+       open in the pending list.
+   * - C9
+     - The rules of the second review (listed in "Design review", section 3)
+       are requirements of the loop, the counter with arming, the capture
+       bench and the pair benches.
+     - The study of the five cases of the second review ("Design review",
+       section 2).
