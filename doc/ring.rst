@@ -122,6 +122,13 @@ W (um) L (um) Line low (fF)    Line high (fF)    Switched (fF)
 0.84   0.15   1.057            0.655             0.402
 ====== ====== ================ ================= ================
 
+The table agrees with a hand estimate. Lengthening the unit from 0.25 to
+0.30 um adds 0.101 fF of switched capacitance, 4.8 fF per um2 of gate. The
+channel of a unit is inverted only while the node lies above the threshold,
+so by hand the switched capacitance per area is Cox·(VDD - VT)/VDD, about
+8.3 x 1.2/1.8 = 5.6 fF per um2 with the model's oxide of 4.15 nm and a
+threshold near 0.6 V, 15% above the simulated slope.
+
 The step of one unit is ΔT/T = ΔC/C_ring. A step of 0.04% with C_ring near
 1,000 fF needs about 0.4 fF of switched capacitance, twice that of the
 smallest unit, so 0.42 by 0.25 um was chosen. As a check, the supply current

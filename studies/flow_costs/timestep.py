@@ -26,7 +26,6 @@ STARTUP    = 20e-9
 PERIODS    = 15
 STOP       = 125e-9
 TOLERANCE  = 0.002
-BUDGET     = 40.0
 PARALLEL   = 2
 
 # name, maximum step (ps), reltol (None keeps the ngspice default)
@@ -221,8 +220,6 @@ def main() -> int:
     parser.add_argument("--work", type=Path, default=WORK, help="run folders")
     parser.add_argument("--stop", type=float, default=STOP * 1e9, help="transient length (ns)")
     parser.add_argument("--periods", type=int, default=PERIODS)
-    parser.add_argument("--budget", type=float, default=BUDGET,
-                        help="largest predicted wall time of one pair (min)")
     parser.add_argument("--settings", nargs="+", default=[name for name, _, _ in SETTINGS],
                         choices=[name for name, _, _ in SETTINGS])
     args = parser.parse_args()
@@ -235,25 +232,11 @@ def main() -> int:
     stop = args.stop * 1e-9
 
     results = []
-    walls = {}
     begin = time.perf_counter()
     with ProcessPoolExecutor(max_workers=PARALLEL) as pool:
         for name, step_ps, reltol in SETTINGS:
             if name not in args.settings:
                 continue
-
-            # skip a pair predicted to exceed the budget
-            coarser = sorted((h, wall) for (h, tol), wall in walls.items()
-                             if tol == reltol and h > step_ps)
-            if coarser:
-                growth = coarser[0][0] / step_ps
-                if len(coarser) > 1:
-                    growth = coarser[0][1] / coarser[1][1]
-                predicted = coarser[0][1] * growth / 60
-                if predicted > args.budget:
-                    print(f"{name}: skipped, pair predicted at {predicted:.0f} min",
-                          flush=True)
-                    continue
 
             folders = []
             for code in (0, 1):
@@ -264,7 +247,6 @@ def main() -> int:
             start = time.perf_counter()
             costs = list(pool.map(run_deck, [str(folder) for folder in folders]))
             pair_wall = time.perf_counter() - start
-            walls[(step_ps, reltol)] = pair_wall
 
             periods = [mean_period(folder / "out.txt", args.periods) for folder in folders]
             entry = {
