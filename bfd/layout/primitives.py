@@ -59,22 +59,27 @@ class Pitches:
 # Cuts and wires
 # ---------------------------------------------------------------------------
 
-def cut_column(cell: Cell, layer: str, x_center: int, y0: int, y1: int) -> list[Rect]:
-    """As many square cuts as fit between y0 and y1, centred."""
+def _cut_starts(cell: Cell, layer: str, low: int, high: int,
+                space: int | None) -> tuple[int, list[int]]:
+    """Size and lower edges of as many cuts as fit between low and high."""
     p = Pitches.of(cell)
-    size, space = p.cut, p.cut_space if layer == "licon" else cell.kit.rule("ct.2")
-    count = (y1 - y0 + space) // (size + space)
+    least = p.cut_space if layer == "licon" else cell.kit.rule("ct.2")
+    size, space = p.cut, max(space or least, least)
+    count = (high - low + space) // (size + space)
     if count < 1:
-        raise LayoutError(f"{cell.name}: no {layer} fits between {y0} and {y1}")
+        raise LayoutError(f"{cell.name}: no {layer} fits between {low} and {high}")
     span = count * size + (count - 1) * space
-    start = y0 + (y1 - y0 - span) // 2
+    start = low + (high - low - span) // 2
     start -= start % cell.kit.grid_nm
+    return size, [start + index * (size + space) for index in range(count)]
+
+
+def cut_column(cell: Cell, layer: str, x_center: int, y0: int, y1: int,
+               space: int | None = None) -> list[Rect]:
+    """Square cuts between y0 and y1, centred, at the given or least spacing."""
+    size, starts = _cut_starts(cell, layer, y0, y1, space)
     half = size // 2
-    cuts = []
-    for index in range(count):
-        bottom = start + index * (size + space)
-        cuts.append(cell.rect(layer, x_center - half, bottom, x_center + half, bottom + size))
-    return cuts
+    return [cell.rect(layer, x_center - half, y, x_center + half, y + size) for y in starts]
 
 
 def cut_column_mcon(cell: Cell, x_center: int, y0: int, y1: int) -> list[Rect]:
@@ -85,19 +90,9 @@ def cut_column_mcon(cell: Cell, x_center: int, y0: int, y1: int) -> list[Rect]:
 def cut_row(cell: Cell, layer: str, y_center: int, x0: int, x1: int,
             space: int | None = None) -> list[Rect]:
     """Square cuts between x0 and x1, centred, at the given or least spacing."""
-    p = Pitches.of(cell)
-    least = p.cut_space if layer == "licon" else cell.kit.rule("ct.2")
-    size, space = p.cut, max(space or least, least)
-    count = (x1 - x0 + space) // (size + space)
-    if count < 1:
-        raise LayoutError(f"{cell.name}: no {layer} fits between {x0} and {x1}")
-    span = count * size + (count - 1) * space
-    start = x0 + (x1 - x0 - span) // 2
-    start -= start % cell.kit.grid_nm
+    size, starts = _cut_starts(cell, layer, x0, x1, space)
     half = size // 2
-    return [cell.rect(layer, start + i * (size + space), y_center - half,
-                      start + i * (size + space) + size, y_center + half)
-            for i in range(count)]
+    return [cell.rect(layer, x, y_center - half, x + size, y_center + half) for x in starts]
 
 
 def hwire(cell: Cell, layer: str, x0: int, x1: int, y_center: int, width: int) -> Rect:
