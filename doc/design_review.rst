@@ -356,20 +356,29 @@ per simulated ns, so one beat at a count of 300 (about 1,500 ns) costs about
 ----------------------------------
 
 The rules below are added to the plan as requirements of the parts that are not
-built yet.
+built yet. Rules 1, 3 to 6 and 9 carry the corrections of the review in
+section 4 (findings 5, 7 and 8).
 
 1. The calibration loop must judge the counter value that is captured on the
-   same ring B edge, and never the capture register.
+   same ring B edge, and never the capture register. The counter, the capture
+   register and the loop flops must be timed together at every corner, either
+   all on the free-running ring B clock with clock enables or with the gated
+   clock balanced against the counter's clock.
 2. A closed-loop run of counter, capture register and loop must check that the
-   final pointer is the first pointer whose captured count reaches 272.
-3. trim_load must pass through a synchroniser on the free-running ring B clock,
-   and its synchronised rising edge must load trim_in into the pointer once,
-   without a capture, and arm the counter.
-4. trim_load must stay high for at least three ring B periods, and trim_in must
-   be stable while trim_load is high.
-5. The capture bench must check that trim_out equals trim_in after the load.
+   final pointer is the first pointer whose captured count reaches 272, on
+   extracted bfd_core at ff_hot.
+3. trim_load must pass through a synchroniser on the free-running ring B clock.
+   Its synchronised rising edge must load trim_in into the pointer once,
+   without a capture, and put the counter into the waiting state of rule 7. A
+   load is taken only while enable is high and ring B runs, so the system
+   loads after it raises enable and confirms the load by reading trim_out.
+4. trim_load must stay high for at least 30 ns, three ring B periods at
+   ss_cold with margin, and trim_in must be stable while trim_load is high.
+5. The capture bench must check that trim_out equals trim_in after the load,
+   also for a load given while enable is low and repeated after it rises.
 6. cal_hold and track must pass through two-flop synchronisers on the
-   free-running ring B clock before any loop logic uses them.
+   free-running ring B clock before any loop logic uses them. The datasheet
+   must state that a change of cal_hold takes effect two ring B periods later.
 7. After enable rises, after reset_n is released and after a load, the counter
    must be armed only by a rising edge of the resolved beat signal that follows
    a low sample taken after that event.
@@ -377,9 +386,156 @@ built yet.
    the first three captures after it.
 9. At least one full beat of the ring pair at the calibrated pointer must be
    simulated with both rings on one supply through a realistic impedance, on
-   extracted bfd_osc in step 3 and on bfd_core in step 5, and CI must fail when
-   the count lies outside 200 to 500 or no beat completes.
+   extracted bfd_osc in step 3 and on bfd_core in step 5. The run must hold a
+   count of 500, that is 20 ns and 501 periods of ring B at code 63 with the
+   beat phase preset, and CI must fail when the count lies outside 200 to 500
+   or no beat completes.
 10. The cost of the full-beat run of rule 9 must be measured on the extracted
     cells and entered in the flow budget.
 11. The current budget of the logic must include the flip-flops that the
     synchronisers and the arming rule add on the free-running ring B clock.
+
+4 Review of the changes to the plan
+-----------------------------------
+
+The changes C1 to C9 of "Changes to the plan" were given to one reviewer who
+saw only the specification, the plan and the documents that the changes cite.
+The reviewer tried to break them with concrete cases, worked by hand and on a
+drawn model of the ring of its own (15 stages with the same devices and bank,
+no parasitics, 199.1 MHz at tt), since it did not read the project's
+netlists. Its corner ratios of frequency and step agreed with the extracted
+ring within 0.4%. The findings are listed below with the fix made and the
+test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The time step of C7 rested on periods averaged over 15 periods. A
+       64-code sweep of one settling and one measured period a code at 50 ps
+       and reltol = 1e-4 gave single steps with a spread of 0.010% at
+       ss_cold and a least step of 0.0196% where the true steps were 0.040%
+       to 0.043%, a false failure of trim_step.
+     - high
+     - C7 rewritten. Such benches start from 10 ps and reltol = 1e-4 (spread
+       0.0002% in the review) and show their setting by a half-step check of
+       single periods on the extracted cell. The budget is priced at it.
+     - Not covered yet. The trim bench's half-step validation in step 3
+       (plan:review:1).
+   * - 2
+     - Two rings in one run at 50 ps and the default reltol locked to each
+       other in the simulator. At ss_cold with a true Δμ of 0.366% the run
+       read 0.0001% over 300 ns. At reltol = 1e-5 the counts straddled 500.
+     - high
+     - C7 covers benches that read Δμ from two rings in one run. At 10 ps
+       and reltol = 1e-4 the review read Δμ within 0.0005%.
+     - Not covered yet. A time-step check on extracted bfd_osc at ss_cold at
+       Δμ near 0.2% and 0.37% in step 3 (plan:review:2).
+   * - 3
+     - The drift budget leaves out that the trim step itself moves with
+       supply and temperature, so the trim offset of about nine steps drifts
+       on its own. On extracted bfd_ring at tt the mean step is 0.928 times
+       as large at 1.62 V and -40 °C and 1.094 times at 1.98 V and 125 °C
+       (``signoff sim signoff/bfd_sky130.toml ring --corner tt --at vdd=1.62
+       --at temp=-40``, and likewise at 1.98 V and 125 °C). With the
+       review's factors of 0.917 and 1.075, a part with m = -0.25% of
+       threshold mismatch locks at pointer 48 with a count of 285 and reads
+       546 at 1.62 V and -40 °C. The review's Monte Carlo gave a 10-sample
+       pass chance of drift_mc of 0.81, against 0.98 with a constant step.
+       Its model also gave ring-level threshold factors of 1.89 and 0.56 for
+       PMOS against the plan's 1.47 and 0.72.
+     - high
+     - No fix yet. The drift budget and the optimiser's drift constraint must
+       carry the term (k - 1)·(63 - p)·s, with k measured on the extracted
+       ring, and the threshold factors must be measured at ring level. The
+       ways out are a fixed offset element with a small supply and
+       temperature coefficient, a smaller threshold mismatch, or a varactor
+       whose switched charge depends less on VDD - VT.
+     - Not covered yet. The drift and drift_mc rows and the 500-sample make
+       target with the term included (plan:review:3).
+   * - 4
+     - The CI budget of "Flow costs of the SKY130 block" took its capture
+       span at 200 MHz and without the restart of rule 8, gave the full beat
+       2,000 ns where a count of 500 needs 3,200 ns, and priced two-ring
+       benches at a setting that fails finding 2. The longest single runs
+       exceeded the 30 minutes that the sign-off allows a run.
+     - high
+     - Section 4 of that document rewritten with spans from the measured
+       periods, rules 8 and 9 and the settings of findings 1 and 2. The total
+       is now about 1,590 core-minutes a kit, and the long runs must be
+       split. Samples run at the typical corner only, as the sign-off runs a
+       row with samples, so the review's case of samples at every corner does
+       not arise.
+     - plan:budget:ci, until bfd_osc and bfd_core are timed.
+   * - 5
+     - A full-beat run of 2,000 ns holds one count only up to about 312, so a
+       lock at 300 slowed 12% by pulling (336) would read as no beat.
+     - medium
+     - Rule 9 now asks for a run that holds a count of 500.
+     - plan:case:3. A full-beat run with the pointer loaded for a count near
+       480 must pass.
+   * - 6
+     - ngspice 45 runs no ``.noise`` under ``option klu``. It prints "Noise
+       simulation is not (yet) supported with 'option KLU'" and exits with
+       status 0, so the trnoise sizing and the check of R9 would read
+       nothing. A rerun of the review's deck printed the same message.
+     - medium
+     - C6 now asks noise analyses to select the sparse solver and to fail
+       when their noise vectors are missing.
+     - Not covered yet. The noise-sizing test of step 4 under the sign-off
+       options (plan:review:6).
+   * - 7
+     - A trim_load given while enable is low is never seen, because ring B
+       is stopped. Rule 4 gave the pulse in ring B periods, which the system
+       cannot see. Rule 3 let the load arm the counter, which rule 7 forbids.
+       Rule 6 did not state the latency of cal_hold.
+     - medium
+     - Rules 3 to 6 rewritten.
+     - plan:case:2 and plan:case:4, with the load-while-disabled case of
+       rule 5 in the capture bench.
+   * - 8
+     - With the loop on the gated capture clock, the gated clock arrives
+       about when the counter restarts. Standard-cell figures at the fast
+       corner used as a proxy gave 0.295 ns for the gated clock against
+       0.214 ns of clock to output plus 0.05 to 0.08 ns through the
+       comparator. If the race is lost the loop reads 1 and ends in cal_fail.
+     - medium
+     - Rule 1 asks for one timing of counter, capture register and loop at
+       every corner, and rule 2 for the closed-loop run at ff_hot.
+     - plan:case:1.
+   * - 9
+     - At ss_cold with s = 0.035% the pointer covers m from -1.84% to
+       +2.57%, where the plan states -2.2% to +2.9% at 0.04%.
+     - low
+     - None needed. The coverage is still more than 12σ of the 0.15% budget,
+       and C4 records it.
+     - The calibration_corners row, pending.
+   * - 10
+     - The pex_shift stretch row is already missed: 19.2% against 15%.
+     - low
+     - None now. The row stays open with its figure, and the wiring of the
+       spines and tracks is the lever.
+     - plan:row:pex_shift.
+   * - 11
+     - The two turns of the folded row (stage 8 to 9 and 15 to 1) span one
+       position, not two.
+     - low
+     - Text corrected in the ring datasheet and in C3. The extra wire is
+       about 0.25% of a node.
+     - No run needed.
+
+The review also worked through the following and found them sound: the mean
+steps follow from the stated frequencies, a unit on the NAND2 output would
+weigh 1.256 times a unit elsewhere (units on inverter nodes lie within 3.1%),
+its 64-code reference sweeps were monotonic with the least step at 31 to 32
+(0.96 of the mean at tt), dummy units on vdd load a node like code-0 units,
+the lock window spans 272 to 301 at s = 0.035% and 272 to 309 at 0.044%,
+the smallest count at the edge of coverage is 16.9 against the guard of 8,
+the rings and logic stay under 1.5 mA, its model started in the fundamental
+mode within 14.2 ns at ss_cold, and the longest search takes 67 us.

@@ -61,14 +61,27 @@ h (ps) reltol   Step (%)      Step against h/2     Period against h/2   Core s/n
 50     1e-4     0.04017       -0.00001%            -0.015%              0.36
 ====== ======== ============= ==================== ==================== ===========
 
-A maximum time step of 50 ps therefore resolves a 0.02% period difference, at
-0.17 core-seconds per simulated ns. At the default reltol this rests in part
+A maximum time step of 50 ps therefore resolves a 0.02% period difference of
+periods averaged over 15 periods, at 0.17 core-seconds per simulated ns. At the default reltol this rests in part
 on the fixed grid of the run, on which the errors of the two codes cancel.
 With reltol = 1e-4, which lets the simulator choose its own steps, 50 ps
 agrees with 25 ps to 0.00001% at 0.36 core-seconds per ns, so a trim bench
-should run at 50 ps and reltol = 1e-4. The absolute period is off by 0.2% at
-50 ps, which is of no account against the 100 to 600 MHz of ring_freq. The
-ring bench runs at 50 ps and the default reltol.
+agrees with 25 ps to 0.00001% at 0.36 core-seconds per ns. The absolute
+period is off by 0.2% at 50 ps, which is of no account against the 100 to
+600 MHz of ring_freq, so the ring bench runs at 50 ps and the default reltol.
+
+Note that the averaging hides the error of a single period. The review of
+these changes ("Design review", section 4, finding 1) ran a 64-code sweep of
+one settling and one measured period a code on a drawn model of the ring. At
+ss_cold, 50 ps with reltol = 1e-4 left single steps with a spread of 0.010%
+and a least step of 0.0196% where the true steps were 0.040% to 0.043%, a
+false failure of trim_step. A spread of 0.0002% needed 10 ps with
+reltol = 1e-4 (1.7 times the cost), and 0.0006% needed 50 ps with
+reltol = 1e-5 (2.1 times). Two rings in one run at 50 ps and the default
+reltol even locked to each other in the simulator at ss_cold (finding 2). A
+bench that reads one period a code, or Δμ from two rings in one run, must
+therefore show its setting by a half-step check of single periods on the
+extracted cell, as the trim bench's own validation asks, before it is used.
 
 3 Solver and extraction
 -----------------------
@@ -85,23 +98,26 @@ the full netlist without changing any figure, so it is used for every bench.
 ------------------------------
 
 The budget below replaces the plan's budget of the flow. Each bench is given
-as the simulated time that it needs, at the corners and samples of its rows,
-and its cost follows from a cost per simulated ns at 50 ps with the KLU
-solver. Only the cost of ``bfd_ring`` is measured (0.17 core-seconds per ns,
-section 2). The other cells are estimated and must be timed when they are
-first built. ``bfd_osc`` is taken at 0.5 s per ns (two rings and the guard
-ring, three times the node count of one ring at a cost that grows a little
-faster than the node count), ``bfd_loop`` at 0.3 s and ``bfd_core`` at
-2 s. Every simulated span below includes 20 ns of start-up. The estimates have
-the counts of the plan, and rows and corners are never dropped to shorten
-them.
+as the simulated time that it needs at the corners and samples of its rows,
+and its cost follows from a cost per simulated ns with the KLU solver. Only
+the cost of ``bfd_ring`` is measured (section 2). The other cells are
+estimated and must be timed when they are first built. ``bfd_osc`` is taken
+at 0.5 core-seconds per ns at 50 ps and the default reltol (two rings and the
+guard ring, three times the node count of one ring), and at 1.4 s at 10 ps
+with reltol = 1e-4, the setting that single periods and two-ring runs need
+(section 2; the cost ratio of 2.76 was measured on a drawn pair in the
+review). ``bfd_loop`` is taken at 0.3 s, and ``bfd_core`` at 2 s and 5.5 s.
+The spans use the measured ring B periods (6.34 ns at tt, 8.80 ns at
+ss_cold and 5.54 ns at ff_hot at code 63) and include 20 ns of start-up.
+Samples run at the typical corner only, as the sign-off runs a row with
+samples. Rows and corners are never dropped to shorten a run.
 
 .. list-table::
    :header-rows: 1
    :widths: 24 46 14 16
 
    * - Item
-     - Simulated time
+     - Simulated time and setting
      - Core-minutes
      - Plan's core-minutes
    * - pytest, build, DRC, LVS, extraction and LEF of every cell
@@ -111,60 +127,66 @@ them.
      - 9
    * - ring, startup and pex on bfd_osc
      - 3 corners of 2 x 45 ns for ring, 3 of 150 ns for startup, one
-       extracted and one drawn run of 90 ns for pex
+       extracted and one drawn run of 90 ns for pex, at 50 ps
      - 7
      - 4
    * - trim on bfd_osc, 3 corners
-     - 64 codes of 2 periods each (one to settle, one measured) with 20 ns of
-       start-up: 814, 1,134 and 711 ns at tt, ss_cold and ff_hot, at
-       reltol = 1e-4 (0.36 s per ns of bfd_ring, taken as 1 s for bfd_osc)
-     - 44
+     - 64 codes of one settling and one measured period: 814, 1,134 and
+       711 ns at tt, ss_cold and ff_hot, at 10 ps and reltol = 1e-4
+       (1.7 s per ns)
+     - 75
      - 18
    * - calibration, 40 samples and 3 corners
-     - 43 runs of 60 ns, the last two pointers in one transient
-     - 22
+     - 43 runs of 60 ns, the last two pointers in one transient, at 10 ps
+     - 60
      - 20
    * - drift, 3 corners and 10 samples
-     - 13 runs of 60 ns at 27 °C and six runs of 40 ns at the grid points
-     - 33
+     - 13 runs of 60 ns at 27 °C and six of 40 ns at the grid points, at
+       10 ps
+     - 91
      - 16
    * - full beat of the pair on one supply (rule 9 of the design review)
-     - one beat at a count near 300 on bfd_osc (2,000 ns) and later on
-       bfd_core (2,000 ns), at tt
-     - 84
+     - a count of up to 500 with the phase preset, 20 + 501 x 6.34 ns =
+       3,200 ns on bfd_osc and again on bfd_core, at tt and 10 ps
+     - 368
      - none
    * - loop on bfd_loop, 3 corners
      - about 400 stimulated captures at 6 ns, 2,400 ns a corner
      - 36
      - 8, with current
    * - current on bfd_core, 3 corners
-     - 70 ns a corner
+     - 70 ns a corner at 50 ps
      - 7
      -
    * - capture on bfd_core, tt and ff_hot
-     - the arming beat and three beats at a count near 50, 1,100 ns a corner
-     - 73
+     - a load, the arming beat and three beats at a count near 50, then the
+       disable and re-enable sequence of rule 8 with three more beats:
+       2,300 and 2,000 ns, at 10 ps
+     - 394
      - 20
    * - jitter on bfd_osc, tt
-     - 500 periods, 3,100 ns at 25 ps for trnoise (1 s per ns)
-     - 52
+     - 500 periods, 3,200 ns at 10 ps, since a single period at 50 ps
+       scatters by 3.6 ps, more than the jitter itself
+     - 75
      - 5
    * - Faults (drc, spec:ring_freq, spec:trim_step, spec:capture)
      - one more run of each row at its corners
-     - 119
+     - 472
      - 42
    * - Total per kit
      -
-     - about 480
+     - about 1,590
      - about 142
 
-On 8 cores one kit would take about 60 minutes of wall time once the block
-is complete, and two kits about two hours. On 2 cores one kit would take
-about four hours. The budget therefore does not close at these estimates.
-The largest items are the capture row and its fault on ``bfd_core`` and the
-full-beat run, which all simulate whole beats of the full block. The first
-figure to settle it is the measured cost of ``bfd_osc`` in the next step,
-after which the node count of the supply network (section 3) is the measured
-lever that is left. Until the budget closes it stands open in the pending
-list. The landings before ``bfd_core`` exists fit easily, since the present
-sign-off of ``bfd_ring`` takes 33 s of wall time.
+The budget does not close. One kit would take more than three hours of wall
+time on 8 cores, and 13 hours on 2. The longest single runs are the
+full beat on bfd_core (290 core-minutes) and the capture run at tt
+(210 core-minutes), each far over the 30 minutes that the sign-off allows a
+run, so they must be split into shorter runs in any case. The capture row,
+its fault and the full-beat run, all of which simulate whole beats of the
+full block, make up three quarters of the total, and the cost of bfd_core
+(2 and 5.5 s per ns) is the weakest estimate in it. The first figures to
+settle the budget are the measured costs of bfd_osc and then of bfd_core.
+Until the budget closes it stands open in the pending list. The landings
+before bfd_core exists fit easily, since the present sign-off of bfd_ring
+takes 33 s of wall time.

@@ -33,14 +33,19 @@ The changes are listed below.
    * - C3
      - The stage row is folded: stages 1 to 8 take every second position and
        stages 9 to 15 the positions between, so every link spans two
-       positions. Drains rise on met2 spines, and every source and drain
+       positions, except the turns from stage 8 to 9 and 15 to 1, which span
+       one. Drains rise on met2 spines, and every source and drain
        column is strapped in met1.
      - Equal link lengths keep the node loads equal. The li of a contact
        column alone is too resistive to carry the drain current.
    * - C4
      - Trim unit 0.42 by 0.25 um (0.412 fF switched over the full swing).
      - Mean step of codes 0 to 63 on the extracted ring: 0.040% at tt,
-       0.035% at ss_cold and 0.044% at ff_hot (ring bench).
+       0.035% at ss_cold and 0.044% at ff_hot (ring bench). At the typical
+       process the step is 0.928 times as large at 1.62 V and -40 °C and
+       1.094 times at 1.98 V and 125 °C, which the drift budget must carry
+       ("Design review", section 4, finding 3). At 0.035% the pointer covers
+       m from -1.84% to +2.57% (finding 9).
    * - C5
      - The ring runs at 161.6 MHz at tt, 116.1 MHz at ss_cold and 185.6 MHz
        at ff_hot at code 0 (157.7, 113.6 and 180.6 MHz at code 63), where the
@@ -50,18 +55,27 @@ The changes are listed below.
        against the drawn netlist (200.0 MHz). The fast corner is hot, which
        offsets its speed. The slow corner keeps 14% above the 100 MHz limit.
    * - C6
-     - The sign-off SPICE options carry ``klu`` besides ``rshunt=1e12``.
+     - The sign-off SPICE options carry ``klu`` besides ``rshunt=1e12``. A
+       noise analysis must select the sparse solver, because ngspice 45 runs
+       no ``.noise`` under KLU, and must fail when its noise vectors are
+       missing.
      - The KLU solver ran the ring bench 5 to 6 times faster than the default
-       sparse solver and printed the same figures.
+       sparse solver and printed the same figures. Under KLU a ``.noise``
+       run aborts with an error and still exits with status 0.
    * - C7
-     - The trim bench runs at a maximum time step of 50 ps, with
-       reltol = 1e-4 where its deck sets it.
-     - The time-step study of "Flow costs of the SKY130 block", section 2.
+     - A bench that reads one period a code, or Δμ from two rings in one run,
+       runs at a setting shown by a half-step check of single periods on the
+       extracted cell. The trim and pair benches start from a maximum time
+       step of 10 ps with reltol = 1e-4. The ring bench stays at 50 ps.
+     - "Flow costs of the SKY130 block", section 2, and findings 1 and 2 of
+       "Design review", section 4. Averaged over 15 periods, 50 ps resolves
+       the step, but a single period at 50 ps does not, and two rings at
+       50 ps locked to each other in the simulator at ss_cold.
    * - C8
      - The CI budget of the plan is replaced by the budget of "Flow costs of
        the SKY130 block", section 4, given as simulated time per bench.
      - Measured costs of bfd_ring. At its estimates the budget of the whole
-       block does not close (about 480 core-minutes a kit), and it stands
+       block does not close (about 1,590 core-minutes a kit), and it stands
        open in the pending list.
    * - C9
      - The rules of the second review (listed in "Design review", section 3)

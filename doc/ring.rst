@@ -89,7 +89,8 @@ The devices of the cell are listed below. Widths are totals over fingers.
 The stages stand in one row, NMOS below and PMOS above a routing channel of
 met1 tracks. The row is folded: stages 1 to 8 take every second position from
 the left and stages 9 to 15 come back in the positions between, so that every
-link of the ring spans two positions and no link crosses the whole row. The
+link of the ring spans two positions, except the two turns (stage 8 to 9 and
+15 to 1), which span one, and no link crosses the whole row. The
 gates are contacted in the channel. Source and drain columns carry met1 straps
 over their contacts, and every signal drain rises on a met2 spine that meets
 its channel track with a via and runs on down to the trim bank, because the li
