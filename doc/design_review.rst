@@ -400,8 +400,8 @@ section 4 (findings 5, 7 and 8).
 
 The changes C1 to C9 of "Changes to the plan" were given to one reviewer who
 saw only the specification, the plan and the documents that the changes cite.
-The reviewer tried to break them with concrete cases, worked by hand and on a
-drawn model of the ring of its own (15 stages with the same devices and bank,
+The reviewer tried to break them with concrete cases, worked out in hand
+calculations and on a drawn model of the ring of its own (15 stages with the same devices and bank,
 no parasitics, 199.1 MHz at tt), since it did not read the project's
 netlists. Its corner ratios of frequency and step agreed with the extracted
 ring within 0.4%. The findings are listed below with the fix made and the

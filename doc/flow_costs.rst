@@ -37,8 +37,9 @@ ff_hot    108.6            108.9            21.4             21.8
 
 A whole ``signoff run -v signoff/bfd_sky130.toml`` with the KLU solver, which
 includes both planted faults, took 33 s of wall time and 96 s of core time.
-The whole ``.ci/run`` on a clean clone, with the installation of the virtual
-environment, took about 4 minutes with the sparse solver.
+The whole ``.ci/run`` on a clean clone with an empty HOME, with the
+installation of the virtual environment, took 49 s of wall time and 116 s of
+core time.
 
 2 Time step of the extracted ring
 ---------------------------------

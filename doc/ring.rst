@@ -126,7 +126,8 @@ W (um) L (um) Line low (fF)    Line high (fF)    Switched (fF)
 The table agrees with a hand estimate. Lengthening the unit from 0.25 to
 0.30 um adds 0.101 fF of switched capacitance, 4.8 fF per um2 of gate. The
 channel of a unit is inverted only while the node lies above the threshold,
-so by hand the switched capacitance per area is Cox·(VDD - VT)/VDD, about
+so a hand calculation gives a switched capacitance per area of
+Cox·(VDD - VT)/VDD, about
 8.3 x 1.2/1.8 = 5.6 fF per um2 with the model's oxide of 4.15 nm and a
 threshold near 0.6 V, 15% above the simulated slope.
 
