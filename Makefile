@@ -43,13 +43,11 @@ test: $(BIN)/bfd
 	$(BIN)/python -m pytest -q
 
 pending:
+	@test -f signoff/pending
 	@echo "---- signoff/pending: open rows ----"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true
 
-check: $(BIN)/bfd
-	$(BIN)/python -m pytest -q
-	$(BIN)/bfd build $(SPEC)
-	@$(MAKE) --no-print-directory pending
+check: test build pending
 	for kit in $(KITS); do $(SIGNOFF) run -v signoff/bfd_$$kit.toml || exit 1; done
 
 clean:

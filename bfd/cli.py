@@ -37,7 +37,8 @@ def build(spec_path: str, out_root: str = "build") -> Path:
     kit = load_kit(spec.kit)
     ring = RingBuilder(kit, design_for(spec))
     cells = [ring.build()]
-    placement = {"bfd_ring": {"unit": "nm", "drain_x": ring.drain_x, "levels": ring.levels}}
+    placement = {"bfd_ring": {"unit": "nm", "drain_x": ring.drain_x, "gate_x": ring.gate_x,
+                              "levels": ring.levels}}
 
     out = Path(out_root) / spec.kit
     out.mkdir(parents=True, exist_ok=True)

@@ -60,14 +60,19 @@ def read_wrdata(path: str | Path, columns: list[str]) -> list[tuple[float, ...]]
 # Edges
 # ---------------------------------------------------------------------------
 
+def covers(times: list[float], start: float, stop: float) -> None:
+    """Refuse a waveform that does not span the whole window."""
+    if times[0] > start or times[-1] < stop:
+        raise MeasureError(f"waveform covers {times[0]:.4g} to {times[-1]:.4g} s, "
+                           f"not the window {start:.4g} to {stop:.4g} s")
+
+
 def rising_edges(times: list[float], values: list[float], supply: float,
                  start: float, stop: float) -> list[float]:
     """Mid-supply times of full-swing rising edges inside start to stop."""
     if not math.isfinite(supply) or supply <= 0:
         raise MeasureError(f"supply {supply} V is not positive and finite")
-    if times[0] > start or times[-1] < stop:
-        raise MeasureError(f"waveform covers {times[0]:.4g} to {times[-1]:.4g} s, "
-                           f"not the window {start:.4g} to {stop:.4g} s")
+    covers(times, start, stop)
     low, middle, high = LOW_FRACTION * supply, 0.5 * supply, HIGH_FRACTION * supply
     edges = []
     armed = values[0] <= low
@@ -96,9 +101,7 @@ def mean_value(times: list[float], values: list[float], start: float, stop: floa
     """Time average of a sampled signal over start to stop, by trapezoids."""
     if not start < stop:
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s is empty")
-    if times[0] > start or times[-1] < stop:
-        raise MeasureError(f"waveform covers {times[0]:.4g} to {times[-1]:.4g} s, "
-                           f"not the window {start:.4g} to {stop:.4g} s")
+    covers(times, start, stop)
     total = 0.0
     for k in range(1, len(times)):
         t0, t1 = max(times[k - 1], start), min(times[k], stop)

@@ -9,7 +9,6 @@ from pathlib import Path
 import pytest
 
 from bfd.cli import GENERATOR, main
-from bfd.layout.cell import LayoutError
 from bfd.spec import Spec, SpecError, load_spec, parse_spec
 
 ROOT       = Path(__file__).resolve().parent.parent

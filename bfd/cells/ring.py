@@ -411,7 +411,6 @@ class RingBuilder:
         for rx, net in spines.items():
             via1(cell, rx, track_y[track_of[net]])
             spine_ys[rx].append(track_y[track_of[net]])
-        self.spine_ys = spine_ys
 
         # rails and taps of the row
         # Taps carry no current, so their cuts are spaced out to keep the
@@ -435,8 +434,6 @@ class RingBuilder:
         assignment = bank_assignment(len(columns), d.sites_per_node, d.bits)
         all_columns = [dummies[0]] + columns + [dummies[1]]
         grid = [[DUMMY_LINE] + row + [DUMMY_LINE] for row in assignment]
-        self.assignment = {net: [grid[r][c + 1] for r in range(d.sites_per_node)]
-                           for c, (_, net) in enumerate(columns)}
 
         half_l = d.unit_l // 2
         for cx, net in all_columns:
@@ -540,8 +537,8 @@ class RingBuilder:
 
         # placement facts for benches, faults and studies, before the origin moves
         x_shift, y_shift = cell.bbox()[:2]
-        self.tracks = tracks
         self.drain_x = {name: x - x_shift for name, x in drain_x.items()}
+        self.gate_x = {s.name: [x - x_shift for x in gates] for s, _, _, gates in placed}
         self.levels = {"nmos_bottom": y_n0 - y_shift, "nmos_top": y_n1 - y_shift,
                        "pmos_bottom": y_p0 - y_shift, "pmos_top": y_p1 - y_shift}
         cell.move_origin()

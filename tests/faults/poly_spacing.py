@@ -19,7 +19,7 @@ SHIFT_UM = 0.100
 
 def main() -> int:
     placement = json.loads((BUILD / "bfd_ring.placement.json").read_text())
-    gate_x = (placement["drain_x"]["s8"] + 390) / 1000
+    gate_x = placement["gate_x"]["s8"][1] / 1000
     bottom = placement["levels"]["nmos_bottom"] / 1000 - 0.3
     top = placement["levels"]["pmos_top"] / 1000 + 0.3
 
