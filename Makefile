@@ -10,8 +10,9 @@ KITS    := sky130
 SIGNOFF ?= signoff
 
 export PDK_ROOT ?= /opt/pdk
+export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all build views test pending check clean
+.PHONY: all build views test pending model check clean
 
 all: build
 
@@ -47,7 +48,10 @@ pending:
 	@echo "---- signoff/pending: open rows ----"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending || true
 
-check: test build pending
+model: $(BIN)/bfd
+	$(BIN)/bfd model
+
+check: test build pending model
 	for kit in $(KITS); do $(SIGNOFF) run -v signoff/bfd_$$kit.toml || exit 1; done
 
 clean:

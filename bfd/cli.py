@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# cli.py -- bfd command line: build a specification's views
+# cli.py -- bfd command line: views and count model
 # ---------------------------------------------------------------------------
 
 from __future__ import annotations
@@ -11,9 +11,12 @@ import tempfile
 from pathlib import Path
 
 from bfd.layout.cell import LayoutError
+from bfd.model.counts import ModelError
+from bfd.model.reference import DEFAULT_CIRCUIT_SAMPLES, DEFAULT_SAMPLES
 from bfd.spec import SpecError, load_spec
 
-GENERATOR = "bfd build"
+GENERATOR     = "bfd build"
+POINT_SAMPLES = 100_000
 
 
 # ---------------------------------------------------------------------------
@@ -56,6 +59,47 @@ def build(spec_path: str, out_root: str = "build") -> Path:
 
 
 # ---------------------------------------------------------------------------
+# Count model
+# ---------------------------------------------------------------------------
+
+def point_text(delta_mu: float, sigma: float, samples: int, seed: int) -> str:
+    """Count statistics of one operating point from both streams."""
+    from bfd.model import closed_forms as closed
+    from bfd.model.counts import (COUNTER_BITS, bit_p1, circuit_counts, count_statistics,
+                                  reference_counts)
+
+    streams = {"equation 2": reference_counts(delta_mu, sigma, samples, seed),
+               "circuit": circuit_counts(delta_mu, sigma, samples, seed)}
+    spread = closed.sigma_g(delta_mu, sigma)
+    bits = range(COUNTER_BITS - 1, -1, -1)
+    lines = [f"Operating point: delta_mu = {delta_mu:g}, sigma = {sigma:g}, "
+             f"{samples} counts a stream, seed {seed}",
+             f"  Closed forms: 1/delta_mu = {1 / delta_mu:.3f}, sigma_G = {spread:.4f}, "
+             f"6 sigma_G = {6 * spread:.3f}, unbiased bits (equation 12) = "
+             f"{closed.unbiased_bits(spread)}",
+             f"  {'Stream':<12}{'Mean':>10}{'sigma_G':>10}{'6 sigma_G':>11}"
+             + "".join(f"{'b' + str(bit):>8}" for bit in bits)]
+    for name, counts in streams.items():
+        stats = count_statistics(counts)
+        lines.append(f"  {name:<12}{stats.mean:>10.3f}{stats.sigma_g:>10.4f}"
+                     f"{stats.six_sigma_g:>11.3f}"
+                     + "".join(f"{bit_p1(counts, bit):>8.4f}" for bit in bits))
+    return "\n".join(lines) + "\n"
+
+
+def model_text(args) -> str:
+    from bfd.model.reference import compare, format_report
+
+    if (args.delta_mu is None) != (args.sigma is None):
+        raise ModelError("--delta-mu and --sigma go together")
+    if args.delta_mu is not None:
+        samples = POINT_SAMPLES if args.samples is None else args.samples
+        return point_text(args.delta_mu, args.sigma, samples, args.seed)
+    samples = DEFAULT_SAMPLES if args.samples is None else args.samples
+    return format_report(compare(samples, args.circuit_samples, args.seed))
+
+
+# ---------------------------------------------------------------------------
 # Entry point
 # ---------------------------------------------------------------------------
 
@@ -65,11 +109,21 @@ def main(argv: list[str] | None = None) -> int:
     command = commands.add_parser("build", help="write the views of a specification")
     command.add_argument("spec")
     command.add_argument("--out", default="build")
+    command = commands.add_parser("model", help="compare the count model with the reference, "
+                                                "or give the statistics of one point")
+    command.add_argument("--samples", type=int)
+    command.add_argument("--circuit-samples", type=int, default=DEFAULT_CIRCUIT_SAMPLES)
+    command.add_argument("--seed", type=int, default=1)
+    command.add_argument("--delta-mu", type=float)
+    command.add_argument("--sigma", type=float)
     args = parser.parse_args(argv)
 
     try:
+        if args.command == "model":
+            sys.stdout.write(model_text(args))
+            return 0
         out = build(args.spec, args.out)
-    except (SpecError, LayoutError) as error:
+    except (SpecError, LayoutError, ModelError) as error:
         print(f"bfd: {error}", file=sys.stderr)
         return 2
     print(f"bfd: wrote {out}")
