@@ -133,9 +133,11 @@ below with the fix that the plan carries and the test or run that covers each.
      - medium
      - A second model stream with the circuit's count definition for the
        operating-point statistics.
-     - Not covered yet. The model test of that stream (step 2) and the
-       behavioural Verilog model within 0.2 counts of it (step 8) will cover
-       it.
+     - Partly covered. The circuit-definition stream of the count model has
+       its mean within 0.2 counts of 1/Δμ - 1 at Δμ of 0.2, 0.28 and 0.5 %
+       and its σ_G within 3 % of the equation-2 stream's, in the tests of the
+       model ("Count model", section 3). The behavioural Verilog model within
+       0.2 counts of that stream is not built yet.
 
 2 Cases of the second review
 ----------------------------
