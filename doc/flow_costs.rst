@@ -39,7 +39,7 @@ A whole ``signoff run -v signoff/bfd_sky130.toml`` with the KLU solver, which
 includes both planted faults, took 33 s of wall time and 96 s of core time.
 The whole ``.ci/run`` on a clean clone with an empty HOME, with the
 installation of the virtual environment, took 49 s of wall time and 116 s of
-core time.
+core time before the count model was added. Section 5 gives the time with it.
 
 2 Time step of the extracted ring
 ---------------------------------
@@ -191,3 +191,25 @@ settle the budget are the measured costs of bfd_osc and then of bfd_core.
 Until the budget closes it stands open in the pending list. The landings
 before bfd_core exists fit easily, since the present sign-off of bfd_ring
 takes 33 s of wall time.
+
+5 Count model
+-------------
+
+The count model runs in CI twice, in its tests and in ``bfd model``, which
+prints the comparison with the reference. Both run on one core, and
+``OPENBLAS_NUM_THREADS = 1`` keeps NumPy's import from starting a thread on
+every core. The costs below were measured with ``/usr/bin/time`` on this
+machine (8 cores).
+
+================================================ ========== ===========
+Step                                             Wall (s)   Core (s)
+================================================ ========== ===========
+``bfd model`` (10^6 and 2·10^5 counts a point)   25.0       25.0
+Tests of the model (211 of the 416 tests)        15.8       15.7
+``.ci/run`` on a clean clone, whole              82.9       134.4
+================================================ ========== ===========
+
+The whole run thus rose from 116 to 134 core-seconds, of the 5 core-minutes
+that the plan gives the tests, the build and the checks of every cell. The
+model's cost does not grow with the block. Its draws are counted, not timed:
+the streams stop at a number of counts, never at a time limit.

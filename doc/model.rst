@@ -162,7 +162,7 @@ beat near a count of 250 (64 and 735 of 100,000 counts, and none at
 keeps this behaviour in view
 (``test_circuit_falling_edge_chatter_passes_the_three_low_rule``).
 
-Each count stream is also checked against a calculation by hand. Without
+Each count stream is also checked against hand-calculated cases. Without
 jitter, the equation-2 stream gives 257 at Δμ = 1/256 and 334 at Δμ = 0.3 %,
 and the circuit-definition stream gives 255, a mix of 332 and 333 with mean
 1/Δμ - 1, 14 where beats 7 periods apart fall under the guard of 8, and 1023

@@ -412,7 +412,8 @@ def test_refused_bits(bit):
         bit_p1([300, 301], bit)
 
 
-@pytest.mark.parametrize("counts", [[], [[300, 301]], [300.0, 301.0], [0, 300], ["300"]])
+@pytest.mark.parametrize("counts", [[], [[300, 301]], [300.0, 301.0], [0, 300], ["300"],
+                                    [True, True]])
 def test_refused_count_lists(counts):
     with pytest.raises(ModelError):
         count_statistics(counts)

@@ -80,12 +80,20 @@ def check_bit(bit) -> int:
     return bit
 
 
-def check_counts(counts) -> np.ndarray:
-    values = np.asarray(counts)
+def whole_numbers(name: str, values) -> np.ndarray:
+    """A non-empty sequence of whole numbers (booleans count as 0 and 1)."""
+    values = np.asarray(values)
     if values.ndim != 1 or values.size == 0:
-        raise ModelError("counts: not a non-empty sequence")
-    if not np.issubdtype(values.dtype, np.integer):
-        raise ModelError(f"counts: whole numbers expected, not {values.dtype}")
+        raise ModelError(f"{name}: not a non-empty sequence")
+    if not np.issubdtype(values.dtype, np.integer) and values.dtype != np.bool_:
+        raise ModelError(f"{name}: whole numbers expected, not {values.dtype}")
+    return values
+
+
+def check_counts(counts) -> np.ndarray:
+    values = whole_numbers("counts", counts)
+    if values.dtype == np.bool_:
+        raise ModelError("counts: whole numbers expected, not bool")
     if values.min() < 1:
         raise ModelError(f"counts: {values.min()} is below 1")
     return values.astype(np.int64, copy=False)
@@ -105,15 +113,15 @@ def reference_counts(delta_mu, sigma, samples, seed=1) -> np.ndarray:
     samples = check_samples(samples)
     rng = np.random.default_rng(check_seed(seed))
 
-    skipped = summed_periods(delta_mu, sigma)
+    summed = summed_periods(delta_mu, sigma)
     spread = math.sqrt(2 * sigma**2 / delta_mu**3 + 1.0)
-    first_block = math.ceil(1.0 / delta_mu - skipped + 2 + 4 * spread)
+    first_block = math.ceil(1.0 / delta_mu - summed + 2 + 4 * spread)
     next_block = max(64, math.ceil(4 * spread))
 
     counts = np.empty(samples, dtype=np.int64)
     for start in range(0, samples, ROW_CHUNK):
         rows = min(ROW_CHUNK, samples - start)
-        counts[start:start + rows] = _reference_rows(rng, rows, delta_mu, sigma, skipped,
+        counts[start:start + rows] = _reference_rows(rng, rows, delta_mu, sigma, summed,
                                                      first_block, next_block)
     return counts
 
@@ -135,12 +143,12 @@ def summed_periods(delta_mu: float, sigma: float) -> int:
     return 0
 
 
-def _reference_rows(rng, rows, delta_mu, sigma, skipped, first_block, next_block) -> np.ndarray:
+def _reference_rows(rng, rows, delta_mu, sigma, summed, first_block, next_block) -> np.ndarray:
     result = np.zeros(rows, dtype=np.int64)
     open_rows = np.arange(rows)
-    sum_a = rng.normal(skipped * (1.0 - delta_mu), sigma * math.sqrt(skipped), rows)
-    sum_b = rng.normal(float(skipped), sigma * math.sqrt(skipped), rows)
-    done = skipped
+    sum_a = rng.normal(summed * (1.0 - delta_mu), sigma * math.sqrt(summed), rows)
+    sum_b = rng.normal(float(summed), sigma * math.sqrt(summed), rows)
+    done = summed
     block = first_block
 
     # Rows that have not hit go on from their own sums, never from a redraw

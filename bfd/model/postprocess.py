@@ -7,7 +7,8 @@ from __future__ import annotations
 import numpy as np
 import sympy
 
-from bfd.model.counts import ModelError, _real, _whole, check_samples, check_seed
+from bfd.model.counts import (ModelError, _real, _whole, check_samples, check_seed,
+                              whole_numbers)
 
 EPSILON = sympy.Symbol("epsilon", real=True)
 MAX_BLOCK = 64
@@ -64,11 +65,7 @@ def check_block(block) -> int:
 
 
 def check_bits(bits) -> np.ndarray:
-    values = np.asarray(bits)
-    if values.ndim != 1 or values.size == 0:
-        raise ModelError("bits: not a non-empty sequence")
-    if not np.issubdtype(values.dtype, np.integer) and values.dtype != np.bool_:
-        raise ModelError(f"bits: 0 and 1 expected, not {values.dtype}")
+    values = whole_numbers("bits", bits)
     if np.any((values != 0) & (values != 1)):
         raise ModelError("bits: a value other than 0 and 1")
     return values.astype(np.int8, copy=False)
