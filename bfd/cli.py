@@ -62,18 +62,19 @@ def build(spec_path: str, out_root: str = "build") -> Path:
 # Count model
 # ---------------------------------------------------------------------------
 
-def point_text(delta_mu: float, sigma: float, samples: int, seed: int) -> str:
+def point_text(delta_mu: float, sigma: float, samples: int, circuit_samples: int,
+               seed: int) -> str:
     """Count statistics of one operating point from both streams."""
     from bfd.model import closed_forms as closed
     from bfd.model.counts import (COUNTER_BITS, bit_p1, circuit_counts, count_statistics,
                                   reference_counts)
 
     streams = {"equation 2": reference_counts(delta_mu, sigma, samples, seed),
-               "circuit": circuit_counts(delta_mu, sigma, samples, seed)}
+               "circuit": circuit_counts(delta_mu, sigma, circuit_samples, seed)}
     spread = closed.sigma_g(delta_mu, sigma)
     bits = range(COUNTER_BITS - 1, -1, -1)
     lines = [f"Operating point: delta_mu = {delta_mu:g}, sigma = {sigma:g}, "
-             f"{samples} counts a stream, seed {seed}",
+             f"{samples} counts of equation 2 and {circuit_samples} of the circuit, seed {seed}",
              f"  Closed forms: 1/delta_mu = {1 / delta_mu:.3f}, sigma_G = {spread:.4f}, "
              f"6 sigma_G = {6 * spread:.3f}, unbiased bits (equation 12) = "
              f"{closed.unbiased_bits(spread)}",
@@ -94,9 +95,11 @@ def model_text(args) -> str:
         raise ModelError("--delta-mu and --sigma go together")
     if args.delta_mu is not None:
         samples = POINT_SAMPLES if args.samples is None else args.samples
-        return point_text(args.delta_mu, args.sigma, samples, args.seed)
+        circuit = samples if args.circuit_samples is None else args.circuit_samples
+        return point_text(args.delta_mu, args.sigma, samples, circuit, args.seed)
     samples = DEFAULT_SAMPLES if args.samples is None else args.samples
-    return format_report(compare(samples, args.circuit_samples, args.seed))
+    circuit = DEFAULT_CIRCUIT_SAMPLES if args.circuit_samples is None else args.circuit_samples
+    return format_report(compare(samples, circuit, args.seed))
 
 
 # ---------------------------------------------------------------------------
@@ -112,7 +115,7 @@ def main(argv: list[str] | None = None) -> int:
     command = commands.add_parser("model", help="compare the count model with the reference, "
                                                 "or give the statistics of one point")
     command.add_argument("--samples", type=int)
-    command.add_argument("--circuit-samples", type=int, default=DEFAULT_CIRCUIT_SAMPLES)
+    command.add_argument("--circuit-samples", type=int)
     command.add_argument("--seed", type=int, default=1)
     command.add_argument("--delta-mu", type=float)
     command.add_argument("--sigma", type=float)

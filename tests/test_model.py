@@ -11,9 +11,10 @@ import numpy as np
 import pytest
 
 from bfd.model import closed_forms as closed
-from bfd.model.counts import (EARLY_END, GUARD, SATURATION, ModelError, _reference_rows,
-                              beat_flags, bit_p1, capture, check_point, circuit_counts,
-                              count_statistics, reference_counts, summed_periods)
+from bfd.model import counts as model_counts
+from bfd.model.counts import (EARLY_END, GUARD, MAX_MEAN_COUNT, SATURATION, ModelError,
+                              _reference_rows, beat_flags, bit_p1, capture, check_point,
+                              circuit_counts, count_statistics, reference_counts, summed_periods)
 
 GRID_DELTA_MU = (0.002, 0.004, 0.006, 0.008, 0.010)
 GRID_SIGMA    = (0.0003, 0.0006, 0.0009, 0.0012)
@@ -21,7 +22,7 @@ GRID          = [(d, s) for d in GRID_DELTA_MU for s in GRID_SIGMA]
 GRID_SAMPLES  = 20_000
 
 # Tolerances of the grid
-MEAN_COUNTS     = 1.0       # equation 8, counts, plus four standard errors
+MEAN_COUNTS     = 1.0       # equation 8 rounded up, counts, plus four standard errors
 SPREAD_RELATIVE = 0.03      # equation 11 where it gives σ_G of 2 or more
 ROUNDED_RELATIVE = 0.05     # rounding-corrected form below σ_G of 2
 CIRCUIT_MEAN    = 0.2       # counts
@@ -63,6 +64,8 @@ def test_summed_periods_bound_is_met_and_is_the_largest():
 
         assert 0 < summed < 1 / delta_mu
         assert bound(summed) <= EARLY_END < bound(summed + 1)
+    assert EARLY_END <= 1e-12
+    assert summed_periods(0.0028, 0.0006) == 315
 
 
 def test_summed_periods_match_period_by_period_draws():
@@ -77,8 +80,15 @@ def test_summed_periods_match_period_by_period_draws():
 
 def test_rows_that_run_past_the_first_block_go_on():
     # A first block of 10 periods forces every row into the following blocks
-    counts = _reference_rows(np.random.default_rng(1), 200, 0.01, 0.0, 0, 10, 7)
-    assert set(counts.tolist()) == {101}
+    counts = _reference_rows(np.random.default_rng(1), 200, 1 / 256, 0.0, 0, 10, 7)
+    assert set(counts.tolist()) == {257}
+
+
+def test_rows_are_drawn_in_bounded_chunks(monkeypatch):
+    # A small cell budget splits the rows; the counts keep their statistics
+    monkeypatch.setattr(model_counts, "ROW_CELLS", 1000)
+    stats = count_statistics(reference_counts(0.004, 0.0006, 3000, seed=4))
+    assert abs(stats.mean - 250.5) < 4 * stats.sigma_g / math.sqrt(3000) + 0.5
 
 
 # ---------------------------------------------------------------------------
@@ -87,10 +97,11 @@ def test_rows_that_run_past_the_first_block_go_on():
 
 @pytest.mark.parametrize("delta_mu, sigma", GRID)
 def test_mean_is_one_over_delta_mu(delta_mu, sigma):
-    # The count rounds the crossing up to a whole period, about half a count
+    # The count rounds the crossing up to a whole period, so it lies above 1/Δμ
     stats = grid_stream(delta_mu, sigma)
     error = stats.sigma_g / math.sqrt(stats.samples)
-    assert abs(stats.mean - closed.mean_count(delta_mu)) <= MEAN_COUNTS + 4 * error
+    offset = stats.mean - closed.mean_count(delta_mu)
+    assert -4 * error < offset <= MEAN_COUNTS + 4 * error
 
 
 @pytest.mark.parametrize("delta_mu, sigma", GRID)
@@ -126,10 +137,17 @@ def test_unbiased_bits_just_past_a_boundary():
     assert closed.unbiased_bits(edge * 0.999) == 1
     assert closed.unbiased_bits(edge * 1.001) == 2
     assert closed.unbiased_bits(0.3) == 0
+    assert closed.unbiased_bits(0.0) == 0
+    assert closed.throughput(0.003, 0.0) == 0
 
 
 def test_equation_7_hand_value():
     assert closed.mean_count_correction(0.0028, 0.0006) == pytest.approx(32.75, abs=0.005)
+
+
+def test_equation_9_hand_value():
+    # (σ²/Δμ)·(1 - 2/Δμ + 2/Δμ²) at Δμ = 0.28 %, σ = 0.0006
+    assert closed.count_variance(0.0028, 0.0006) == pytest.approx(32.7071, abs=1e-3)
 
 
 def test_equation_9_tends_to_equation_11():
@@ -225,7 +243,10 @@ def test_circuit_counter_saturates():
     assert set(circuit_counts(1 / 1500, 0.0, 3).tolist()) == {SATURATION}
 
 
-def test_circuit_guard_skips_a_short_beat():
+def test_circuit_guard_skips_a_short_beat(monkeypatch):
+    # Inside the accepted range beats come at least 9 edges apart, so the
+    # range is widened here to put true beats under the guard
+    monkeypatch.setattr(model_counts, "MAX_DELTA_MU", 0.2)
     # Beats every 7 edges fall under the guard, so every other one is captured
     assert set(circuit_counts(1 / 8, 0.0, 20).tolist()) == {2 * 7}
     # Beats 8.5 edges apart: 8 is captured
@@ -294,6 +315,48 @@ def test_circuit_stream_matches_an_edge_by_edge_count():
     assert abs(vector.mean - scalar.mean) < 4 * math.hypot(vector.sigma_g, scalar.sigma_g) / \
         math.sqrt(samples)
     assert vector.sigma_g == pytest.approx(scalar.sigma_g, rel=0.06)
+
+
+def _same_stream_circuit_counts(delta_mu, sigma, samples, seed, skew=0.0):
+    """Edge-by-edge count on absolute times from the same three seeded
+    streams as circuit_counts, one draw at a time."""
+    rng_b, rng_a, rng_flip = (np.random.default_rng(stream)
+                              for stream in np.random.SeedSequence(seed).spawn(3))
+    half = (1 - delta_mu) / 2
+    next_a = -rng_flip.uniform(0.0, 1 - delta_mu)
+    rising = True
+    level = 1
+    time_b = 0.0
+    edge = 0
+    lows = 0
+    restart = None
+    counts = []
+    while len(counts) < samples:
+        time_b += rng_b.normal(1.0, sigma)
+        edge += 1
+        while next_a <= time_b + skew:
+            level = 1 if rising else 0
+            rising = not rising
+            next_a += rng_a.normal(half, sigma / math.sqrt(2))
+        if level == 1 and lows >= 3:
+            if restart is None:
+                restart = edge
+            elif edge - restart >= 8:
+                counts.append(min(edge - restart, 1023))
+                restart = edge
+        lows = lows + 1 if level == 0 else 0
+    return np.array(counts)
+
+
+@pytest.mark.parametrize("chunk", [3, 7, 100, 1 << 16])
+@pytest.mark.parametrize("delta_mu, sigma, skew", [(0.01, 0.003, 0.0), (0.0037, 0.0006, -0.3),
+                                                   (0.0213, 0.0, 0.2)])
+def test_circuit_stream_count_for_count(monkeypatch, chunk, delta_mu, sigma, skew):
+    # Every chunk boundary hands on ring A's edges, the last samples and the restart
+    monkeypatch.setattr(model_counts, "EDGE_CHUNK", chunk)
+    samples = 300
+    vector = circuit_counts(delta_mu, sigma, samples, seed=13, skew=skew)
+    assert np.array_equal(vector, _same_stream_circuit_counts(delta_mu, sigma, samples, 13, skew))
 
 
 def test_circuit_falling_edge_chatter_passes_the_three_low_rule():
@@ -368,7 +431,8 @@ def test_statistics_and_bits():
 
 @pytest.mark.parametrize("delta_mu, sigma", [
     (0.0, 0.0006), (-0.001, 0.0006), (float("nan"), 0.0006), (float("inf"), 0.0006),
-    ("0.003", 0.0006), (True, 0.0006), (0.51, 0.0006), (0.9e-5, 0.0006),
+    ("0.003", 0.0006), (True, 0.0006), (0.1001, 0.0006), (0.2, 0.0),
+    (1 / (MAX_MEAN_COUNT + 1), 0.0006),
     (0.003, -1e-9), (0.003, float("nan")), (0.003, float("inf")), (0.003, 0.051),
     (0.003, None)])
 def test_refused_points(delta_mu, sigma):
@@ -381,8 +445,23 @@ def test_refused_points(delta_mu, sigma):
 
 
 def test_edges_of_the_accepted_points():
-    assert check_point(0.5, 0.05) == (0.5, 0.05)
-    assert check_point(1e-5, 0.0) == (1e-5, 0.0)
+    assert check_point(0.1, 0.05) == (0.1, 0.05)
+    assert check_point(1 / MAX_MEAN_COUNT, 0.0) == (1 / MAX_MEAN_COUNT, 0.0)
+
+
+def test_ends_of_the_accepted_range_give_counts():
+    assert set(circuit_counts(0.1, 0.0, 20).tolist()) <= {9, 10}
+    assert set(reference_counts(0.1, 0.0, 20).tolist()) == {11}
+    slow = circuit_counts(1 / MAX_MEAN_COUNT, 0.0006, 3)
+    assert set(slow.tolist()) == {SATURATION}
+    assert reference_counts(1 / MAX_MEAN_COUNT, 0.05, 50).min() > 0
+
+
+def test_circuit_stream_that_stops_capturing_is_refused(monkeypatch):
+    # Past Δμ = 1/7 the beat signal has no three low samples, so no beat comes
+    monkeypatch.setattr(model_counts, "MAX_DELTA_MU", 0.5)
+    with pytest.raises(ModelError, match="no count was captured"):
+        circuit_counts(0.3, 0.0, 5)
 
 
 @pytest.mark.parametrize("samples", [0, -1, 2.5, True, "10"])
@@ -427,8 +506,10 @@ def test_one_count_has_no_spread():
 
 
 @pytest.mark.parametrize("call", [
-    lambda: closed.sigma_g(0.0, 0.0006), lambda: closed.unbiased_bits(0.0),
-    lambda: closed.unbiased_bits(-1.0), lambda: closed.worst_bias(float("nan"), 0),
+    lambda: closed.sigma_g(0.0, 0.0006), lambda: closed.unbiased_bits(-1e-9),
+    lambda: closed.unbiased_bits(float("nan")), lambda: closed.worst_bias(float("nan"), 0),
+    lambda: closed.bit_bias(1e17, 1.0, 0), lambda: closed.unbiased_bits_worst_case(5.0, -1),
+    lambda: closed.unbiased_bits_worst_case(5.0, 0.5),
     lambda: closed.worst_bias(2.0, 10), lambda: closed.bit_bias(10.0, 2.0, 0),
     lambda: closed.optimum_delta_mu(0.0), lambda: closed.best_throughput(-0.001),
     lambda: closed.throughput_smooth(-0.001, 0.0006)])

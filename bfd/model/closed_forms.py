@@ -6,7 +6,8 @@ from __future__ import annotations
 
 import math
 
-from bfd.model.counts import COUNTER_BITS, ModelError, check_bit, check_point, _real
+from bfd.model.counts import (COUNTER_BITS, MAX_MEAN_COUNT, ModelError, _real, check_bit,
+                              check_point)
 
 P1_LIMIT    = 0.0009        # |p1 - 1/2| that passes the frequency test
 BITS_FACTOR = 40 / 23       # equation 12
@@ -60,6 +61,8 @@ def bit_bias(mean, spread, bit) -> float:
     reach = 12 * spread + 1
     if mean - reach < 0:
         raise ModelError(f"mean: {mean} leaves counts below zero at sigma_g {spread}")
+    if mean + reach > 4 * MAX_MEAN_COUNT:
+        raise ModelError(f"mean: {mean} is above {4 * MAX_MEAN_COUNT} counts")
 
     first = math.floor(mean - reach)
     last = math.ceil(mean + reach)
@@ -93,6 +96,8 @@ def worst_bias(spread, bit) -> float:
 def unbiased_bits_worst_case(spread, limit=P1_LIMIT) -> int:
     """Low bits, from b0 up, whose worst-case ε stays within the limit."""
     limit = _real("limit", limit)
+    if not 0 < limit < 0.5:
+        raise ModelError(f"limit: {limit} is not between 0 and 1/2")
     bits = 0
     while bits < COUNTER_BITS and worst_bias(spread, bits) <= limit:
         bits += 1
@@ -104,8 +109,14 @@ def unbiased_bits_worst_case(spread, limit=P1_LIMIT) -> int:
 # ---------------------------------------------------------------------------
 
 def unbiased_bits(spread) -> int:
-    """floor(log2(40/23) + log2 σ_G), equation 12, and never below 0."""
-    spread = _spread(spread)
+    """floor(log2(40/23) + log2 σ_G), equation 12, and never below 0.
+
+    A count without jitter (σ_G = 0) has no unbiased bit."""
+    spread = _real("sigma_g", spread)
+    if spread < 0:
+        raise ModelError(f"sigma_g: {spread} is negative")
+    if spread == 0:
+        return 0
     return max(math.floor(math.log2(BITS_FACTOR) + math.log2(spread)), 0)
 
 

@@ -15,12 +15,14 @@ SATURATION     = 2**COUNTER_BITS - 1
 GUARD          = 8          # least count that is captured
 LOW_RUN        = 3          # low samples before a beat counts
 PIPELINE       = 3          # sampler and two resolving flops
-MAX_DELTA_MU   = 0.5
+MAX_DELTA_MU   = 0.1        # counts of 9 and more, above the guard
 MAX_SIGMA      = 0.05
-MAX_MEAN_COUNT = 100_000
+MAX_MEAN_COUNT = 4096       # four times the counter's range
 ROW_CHUNK      = 4096       # equation-2 samples drawn at once
+ROW_CELLS      = 1 << 22    # periods of one ring drawn at once
 EARLY_END      = 1e-12      # bound on a count ending in the summed periods
 EDGE_CHUNK     = 1 << 16    # ring B edges drawn at once
+WATCH_BEATS    = 16         # mean beats without a capture before giving up
 
 
 class ModelError(ValueError):
@@ -55,7 +57,8 @@ def check_point(delta_mu, sigma) -> tuple[float, float]:
     if delta_mu <= 0:
         raise ModelError(f"delta_mu: {delta_mu} is not above zero; ring A must be the faster ring")
     if delta_mu > MAX_DELTA_MU:
-        raise ModelError(f"delta_mu: {delta_mu} is above {MAX_DELTA_MU}")
+        raise ModelError(f"delta_mu: {delta_mu} is above {MAX_DELTA_MU}, where the mean count "
+                         f"falls to the guard of {GUARD}")
     if 1.0 / delta_mu > MAX_MEAN_COUNT:
         raise ModelError(f"delta_mu: {delta_mu} gives a mean count above {MAX_MEAN_COUNT}")
     if sigma < 0:
@@ -118,9 +121,11 @@ def reference_counts(delta_mu, sigma, samples, seed=1) -> np.ndarray:
     first_block = math.ceil(1.0 / delta_mu - summed + 2 + 4 * spread)
     next_block = max(64, math.ceil(4 * spread))
 
+    # Rows a chunk so that no array outgrows ROW_CELLS periods
+    chunk = max(1, min(ROW_CHUNK, ROW_CELLS // first_block))
     counts = np.empty(samples, dtype=np.int64)
-    for start in range(0, samples, ROW_CHUNK):
-        rows = min(ROW_CHUNK, samples - start)
+    for start in range(0, samples, chunk):
+        rows = min(chunk, samples - start)
         counts[start:start + rows] = _reference_rows(rng, rows, delta_mu, sigma, summed,
                                                      first_block, next_block)
     return counts
@@ -231,6 +236,8 @@ def circuit_counts(delta_mu, sigma, samples, seed=1, skew=0.0, aperture=0.0) -> 
     counts: list[int] = []
     restart = None
     edges_done = 0
+    watch = WATCH_BEATS * math.ceil(1.0 / delta_mu) + EDGE_CHUNK
+    last_count = (0, 0)
 
     # Each chunk's times start at the last B edge of the one before
     while len(counts) < samples:
@@ -256,6 +263,12 @@ def circuit_counts(delta_mu, sigma, samples, seed=1, skew=0.0, aperture=0.0) -> 
         edges_done += EDGE_CHUNK
         ring_a.drop(int(before[-1]))
         ring_a.shift(edges_b[-1])
+
+        # A stream that stops capturing is refused, never waited on
+        if len(counts) > last_count[0]:
+            last_count = (len(counts), edges_done)
+        elif edges_done - last_count[1] > watch:
+            raise ModelError(f"no count was captured in {edges_done - last_count[1]} ring B edges")
 
     return np.array(counts[:samples], dtype=np.int64)
 
