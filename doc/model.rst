@@ -35,7 +35,9 @@ post-processing algebra of its section 4.4 is derived in SymPy in
 2 Count streams
 ---------------
 
-The equation-2 stream is drawn 4,096 counts at a time as a matrix of periods.
+The equation-2 stream is drawn as a matrix of periods, up to 4,096 counts at a
+time and fewer where counts are long, so that no array holds more than about
+4 million periods.
 A count cannot end long before 1/Δμ, so the first periods of each ring are drawn
 as one Gaussian sum, which is exact for Gaussian periods. The difference
 X_n = TB_1 + ... + TB_(n-1) - TA_1 - ... - TA_n is N(n·Δμ - 1, (2n - 1)·σ²),
@@ -50,7 +52,11 @@ edges, the last three samples and the counter's last restart carry over from
 chunk to chunk, and the time origin moves to the last ring B edge of each chunk
 to keep the resolution of the edge times. A clock-to-data skew and a sampling
 aperture, in which a sample resolves to a seeded random bit, can be set. Both
-are zero unless given, and neither moves the mean count.
+are zero unless given, and neither moves the mean count. The two resolving
+flops delay every beat by the same two periods, so they move no count in the
+stream. They matter only for the first interval after arming, which the stream
+does not report. A stream that captures no count in 16 mean beats and one
+chunk of edges is refused rather than waited on.
 
 The inputs that the streams refuse are listed below. Each refusal raises
 ``ModelError`` with the reason, and ``bfd model`` then prints the reason and
@@ -59,8 +65,10 @@ no table, and exits with status 2.
 =================== =========================================================
 Input               Refused when
 =================== =========================================================
-Δμ                  not a finite number, zero or below, above 0.5, or giving
-                    a mean count above 100,000
+Δμ                  not a finite number, zero or below, above 0.1 (where the
+                    mean count falls to the guard of 8, and past 1/7 no beat
+                    has three low samples), or below 1/4,096 (four times the
+                    counter's range)
 σ                   not a finite number, negative, or above 0.05
 samples, seed       not a whole number, samples below 1, seed below 0
 bit                 not a whole number, or outside 0 to 9 (the 10-bit counter)
@@ -86,7 +94,7 @@ Their tolerances are listed below.
      - Tolerance
      - Reason
    * - E(N) = 1/Δμ (equation 8)
-     - 1 count plus four standard errors
+     - above 1/Δμ by 0 to 1 count, with four standard errors either way
      - the count rounds the crossing up to the next whole period
    * - σ_G = √2·σ/Δμ^1.5 (equation 11)
      - 3 % where equation 11 gives σ_G of 2 or more
@@ -168,7 +176,11 @@ and the circuit-definition stream gives 255, a mix of 332 and 333 with mean
 1/Δμ - 1, 14 where beats 7 periods apart fall under the guard of 8, and 1023
 past the counter's range. The circuit-definition stream also agrees with an
 edge-by-edge loop written in the test, at Δμ = 1 % and σ = 0.003, within four
-standard errors of the mean and 6 % of σ_G. The worst-case bias of b0 agrees
+standard errors of the mean and 6 % of σ_G. A second edge-by-edge loop draws
+from the same seeded streams, one draw at a time on absolute times, and gives
+the same counts, count for count, with chunks of 3, 7, 100 and 65,536 edges at
+three points, so no beat, low sample or ring A edge is lost or doubled at a
+chunk boundary. The worst-case bias of b0 agrees
 with its leading Fourier term (2/π)·exp(-π²σ_G²/2) within 1 % for σ_G of 1 to 2.
 
 4 Comparison with the reference
@@ -272,7 +284,9 @@ the tolerance of its comparison. These comparisons are printed, not gated.
    Comparisons beyond their tolerance: 8
 
 The mean, the dynamic ranges of Figures 5 to 7, the optimum of equation 15 and
-all but one cell of Table II lie within their tolerances. The eight comparisons
+all but one cell of Table II lie within their tolerances. The mean at Fig. 5
+meets equation 8 within its one count, but the half count by which it lies
+above 1/Δμ is what moves the high bits of Table I below. The eight comparisons
 that differ are listed below with their likely reasons.
 
 .. list-table::

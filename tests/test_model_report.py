@@ -102,8 +102,17 @@ def test_command_prints_one_point():
     assert "6 sigma_G = 34.362" in result.stdout
 
 
+def test_command_prints_a_point_without_jitter():
+    result = run_bfd("--delta-mu", "0.003", "--sigma", "0", "--samples", "50")
+    assert result.returncode == 0, result.stderr
+    assert "unbiased bits (equation 12) = 0" in result.stdout
+    assert "334.000" in result.stdout
+
+
 @pytest.mark.parametrize("args", [
     ["--samples", "0"], ["--circuit-samples", "0"], ["--seed", "-1"],
+    ["--delta-mu", "0.003", "--sigma", "0.0006", "--circuit-samples", "0"],
+    ["--delta-mu", "0.2", "--sigma", "0.0006"],
     ["--delta-mu", "0", "--sigma", "0.0006"], ["--delta-mu", "-0.002", "--sigma", "0.0006"],
     ["--delta-mu", "0.003", "--sigma", "-0.0006"], ["--delta-mu", "0.003", "--sigma", "nan"],
     ["--delta-mu", "0.003", "--sigma", "inf"], ["--delta-mu", "0.003"],
