@@ -204,12 +204,13 @@ machine (8 cores).
 ================================================ ========== ===========
 Step                                             Wall (s)   Core (s)
 ================================================ ========== ===========
-``bfd model`` (10^6 and 2·10^5 counts a point)   25.0       25.0
-Tests of the model (211 of the 416 tests)        15.8       15.7
-``.ci/run`` on a clean clone, whole              82.9       134.4
+``bfd model`` (10^6 and 2·10^5 counts a point)   26.4       26.4
+Tests of the model (235 of the 440 tests)        20.1       20.1
+``.ci/run`` on a clean clone, whole              95.6       154.6
 ================================================ ========== ===========
 
-The whole run thus rose from 116 to 134 core-seconds, of the 5 core-minutes
-that the plan gives the tests, the build and the checks of every cell. The
-model's cost does not grow with the block. Its draws are counted, not timed:
+The whole run thus rose from 116 to 155 core-seconds. The model's share, about
+47 core-seconds, lies well within the 5 core-minutes that the plan gives the
+tests, the build and the checks of every cell, and it does not grow with the
+block. Its draws are counted, not timed:
 the streams stop at a number of counts, never at a time limit.
