@@ -176,9 +176,9 @@ and the circuit-definition stream gives 255, a mix of 332 and 333 with mean
 1/Δμ - 1, 14 where beats 7 periods apart fall under the guard of 8, and 1023
 past the counter's range. The circuit-definition stream also agrees with an
 edge-by-edge loop written in the test, at Δμ = 1 % and σ = 0.003, within four
-standard errors of the mean and 6 % of σ_G. A second edge-by-edge loop draws
-from the same seeded streams, one draw at a time on absolute times, and gives
-the same counts, count for count, with chunks of 3, 7, 100 and 65,536 edges at
+standard errors of the mean and 6 % of σ_G. Fed from the same seeded streams as
+the model, one draw at a time on absolute times, that loop gives the same
+counts, count for count, with chunks of 3, 7, 100 and 65,536 edges at
 three points, so no beat, low sample or ring A edge is lost or doubled at a
 chunk boundary. The worst-case bias of b0 agrees
 with its leading Fourier term (2/π)·exp(-π²σ_G²/2) within 1 % for σ_G of 1 to 2.

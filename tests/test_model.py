@@ -278,52 +278,10 @@ def test_circuit_aperture_bubbles_are_not_beats():
     assert counts.mean() == pytest.approx(99, abs=CIRCUIT_MEAN)
 
 
-def _scalar_circuit_counts(delta_mu, sigma, samples, seed):
-    """Edge-by-edge count of the circuit, for comparison with the vector form."""
-    rng = np.random.default_rng(seed)
+def _edge_loop_counts(delta_mu, sigma, samples, rng_b, rng_a, rng_phase, skew=0.0):
+    """Edge-by-edge count of the circuit on absolute times, one draw at a time."""
     half = (1 - delta_mu) / 2
-    next_a = -rng.uniform(0, 1 - delta_mu)
-    rising = True
-    level = 0
-    time_b = 0.0
-    edge = 0
-    lows = 0
-    restart = None
-    counts = []
-    while len(counts) < samples:
-        time_b += rng.normal(1.0, sigma)
-        edge += 1
-        while next_a <= time_b:
-            level = 1 if rising else 0
-            rising = not rising
-            next_a += rng.normal(half, sigma / math.sqrt(2))
-        if level == 1 and lows >= 3:
-            if restart is None:
-                restart = edge
-            elif edge - restart >= 8:
-                counts.append(min(edge - restart, 1023))
-                restart = edge
-        lows = lows + 1 if level == 0 else 0
-    return np.array(counts)
-
-
-def test_circuit_stream_matches_an_edge_by_edge_count():
-    # σ/Δμ of 0.3 makes bubbles at both edges of the beat signal
-    delta_mu, sigma, samples = 0.01, 0.003, 3000
-    vector = count_statistics(circuit_counts(delta_mu, sigma, samples, seed=8))
-    scalar = count_statistics(_scalar_circuit_counts(delta_mu, sigma, samples, seed=9))
-    assert abs(vector.mean - scalar.mean) < 4 * math.hypot(vector.sigma_g, scalar.sigma_g) / \
-        math.sqrt(samples)
-    assert vector.sigma_g == pytest.approx(scalar.sigma_g, rel=0.06)
-
-
-def _same_stream_circuit_counts(delta_mu, sigma, samples, seed, skew=0.0):
-    """Edge-by-edge count on absolute times from the same three seeded
-    streams as circuit_counts, one draw at a time."""
-    rng_b, rng_a, rng_flip = (np.random.default_rng(stream)
-                              for stream in np.random.SeedSequence(seed).spawn(3))
-    half = (1 - delta_mu) / 2
-    next_a = -rng_flip.uniform(0.0, 1 - delta_mu)
+    next_a = -rng_phase.uniform(0.0, 1 - delta_mu)
     rising = True
     level = 1
     time_b = 0.0
@@ -348,6 +306,17 @@ def _same_stream_circuit_counts(delta_mu, sigma, samples, seed, skew=0.0):
     return np.array(counts)
 
 
+def test_circuit_stream_matches_an_edge_by_edge_count():
+    # σ/Δμ of 0.3 makes bubbles at both edges of the beat signal
+    delta_mu, sigma, samples = 0.01, 0.003, 3000
+    vector = count_statistics(circuit_counts(delta_mu, sigma, samples, seed=8))
+    rng = np.random.default_rng(9)
+    scalar = count_statistics(_edge_loop_counts(delta_mu, sigma, samples, rng, rng, rng))
+    assert abs(vector.mean - scalar.mean) < 4 * math.hypot(vector.sigma_g, scalar.sigma_g) / \
+        math.sqrt(samples)
+    assert vector.sigma_g == pytest.approx(scalar.sigma_g, rel=0.06)
+
+
 @pytest.mark.parametrize("chunk", [3, 7, 100, 1 << 16])
 @pytest.mark.parametrize("delta_mu, sigma, skew", [(0.01, 0.003, 0.0), (0.0037, 0.0006, -0.3),
                                                    (0.0213, 0.0, 0.2)])
@@ -356,7 +325,10 @@ def test_circuit_stream_count_for_count(monkeypatch, chunk, delta_mu, sigma, ske
     monkeypatch.setattr(model_counts, "EDGE_CHUNK", chunk)
     samples = 300
     vector = circuit_counts(delta_mu, sigma, samples, seed=13, skew=skew)
-    assert np.array_equal(vector, _same_stream_circuit_counts(delta_mu, sigma, samples, 13, skew))
+    rng_b, rng_a, rng_phase = (np.random.default_rng(stream)
+                               for stream in np.random.SeedSequence(13).spawn(3))
+    loop = _edge_loop_counts(delta_mu, sigma, samples, rng_b, rng_a, rng_phase, skew)
+    assert np.array_equal(vector, loop)
 
 
 def test_circuit_falling_edge_chatter_passes_the_three_low_rule():
