@@ -11,8 +11,10 @@ import tempfile
 from pathlib import Path
 
 from bfd.layout.cell import LayoutError
-from bfd.model.counts import ModelError
-from bfd.model.reference import DEFAULT_CIRCUIT_SAMPLES, DEFAULT_SAMPLES
+from bfd.model import closed_forms as closed
+from bfd.model.counts import (COUNTER_BITS, ModelError, bit_p1, circuit_counts,
+                              count_statistics, reference_counts)
+from bfd.model.reference import DEFAULT_CIRCUIT_SAMPLES, DEFAULT_SAMPLES, compare, format_report
 from bfd.spec import SpecError, load_spec
 
 GENERATOR     = "bfd build"
@@ -65,10 +67,6 @@ def build(spec_path: str, out_root: str = "build") -> Path:
 def point_text(delta_mu: float, sigma: float, samples: int, circuit_samples: int,
                seed: int) -> str:
     """Count statistics of one operating point from both streams."""
-    from bfd.model import closed_forms as closed
-    from bfd.model.counts import (COUNTER_BITS, bit_p1, circuit_counts, count_statistics,
-                                  reference_counts)
-
     streams = {"equation 2": reference_counts(delta_mu, sigma, samples, seed),
                "circuit": circuit_counts(delta_mu, sigma, circuit_samples, seed)}
     spread = closed.sigma_g(delta_mu, sigma)
@@ -89,8 +87,6 @@ def point_text(delta_mu: float, sigma: float, samples: int, circuit_samples: int
 
 
 def model_text(args) -> str:
-    from bfd.model.reference import compare, format_report
-
     if (args.delta_mu is None) != (args.sigma is None):
         raise ModelError("--delta-mu and --sigma go together")
     if args.delta_mu is not None:

@@ -7,7 +7,7 @@ from __future__ import annotations
 import math
 
 from bfd.model.counts import (COUNTER_BITS, MAX_MEAN_COUNT, ModelError, _real, check_bit,
-                              check_point)
+                              check_point, check_sigma)
 
 P1_LIMIT    = 0.0009        # |p1 - 1/2| that passes the frequency test
 BITS_FACTOR = 40 / 23       # equation 12
@@ -132,11 +132,16 @@ def throughput_smooth(delta_mu, sigma) -> float:
                        + 0.5)
 
 
-def optimum_delta_mu(sigma) -> float:
-    """Δμ = 2^((2/3)·log2(40·√2·σ/23) - 1/ln 2), where equation 14 peaks."""
-    _, sigma = check_point(0.01, sigma)
+def _jitter(sigma) -> float:
+    sigma = check_sigma(sigma)
     if sigma == 0:
         raise ModelError("sigma: 0 has no optimum; the count carries no jitter")
+    return sigma
+
+
+def optimum_delta_mu(sigma) -> float:
+    """Δμ = 2^((2/3)·log2(40·√2·σ/23) - 1/ln 2), where equation 14 peaks."""
+    sigma = _jitter(sigma)
     return 2.0**(2.0 / 3.0 * math.log2(40.0 * math.sqrt(2.0) * sigma / 23.0) - 1.0 / math.log(2))
 
 
@@ -145,9 +150,7 @@ def best_throughput(sigma) -> tuple[float, int]:
 
     Each bit count b holds up to the Δμ where σ_G falls to (23/40)·2^b, so the
     peak lies at the upper end of one plateau."""
-    _, sigma = check_point(0.01, sigma)
-    if sigma == 0:
-        raise ModelError("sigma: 0 has no optimum; the count carries no jitter")
+    sigma = _jitter(sigma)
     best = (0.0, 0)
     for bits in range(1, COUNTER_BITS + 1):
         edge = (math.sqrt(2.0) * sigma / (2**bits / BITS_FACTOR))**(2.0 / 3.0)

@@ -50,10 +50,20 @@ def _whole(name: str, value, least: int) -> int:
     return int(value)
 
 
+def check_sigma(sigma) -> float:
+    """Period jitter σ, in units of ring B's mean period."""
+    sigma = _real("sigma", sigma)
+    if sigma < 0:
+        raise ModelError(f"sigma: {sigma} is negative")
+    if sigma > MAX_SIGMA:
+        raise ModelError(f"sigma: {sigma} is above {MAX_SIGMA}, where periods can turn negative")
+    return sigma
+
+
 def check_point(delta_mu, sigma) -> tuple[float, float]:
     """Δμ and σ of an operating point, both in units of ring B's mean period."""
     delta_mu = _real("delta_mu", delta_mu)
-    sigma = _real("sigma", sigma)
+    sigma = check_sigma(sigma)
     if delta_mu <= 0:
         raise ModelError(f"delta_mu: {delta_mu} is not above zero; ring A must be the faster ring")
     if delta_mu > MAX_DELTA_MU:
@@ -61,10 +71,6 @@ def check_point(delta_mu, sigma) -> tuple[float, float]:
                          f"falls to the guard of {GUARD}")
     if 1.0 / delta_mu > MAX_MEAN_COUNT:
         raise ModelError(f"delta_mu: {delta_mu} gives a mean count above {MAX_MEAN_COUNT}")
-    if sigma < 0:
-        raise ModelError(f"sigma: {sigma} is negative")
-    if sigma > MAX_SIGMA:
-        raise ModelError(f"sigma: {sigma} is above {MAX_SIGMA}, where periods can turn negative")
     return delta_mu, sigma
 
 

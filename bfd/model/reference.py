@@ -136,22 +136,20 @@ def compare(samples=DEFAULT_SAMPLES, circuit_samples=DEFAULT_CIRCUIT_SAMPLES, se
     circuit_samples = check_samples(circuit_samples)
     seed = check_seed(seed)
 
-    streams = {}
-    for name, (point, _) in DYNAMIC_RANGE.items():
-        streams[name] = reference_counts(*point, samples, seed)
+    streams = {name: reference_counts(*point, samples, seed)
+               for name, (point, _) in DYNAMIC_RANGE.items()}
+    stats = {name: count_statistics(counts) for name, counts in streams.items()}
 
     # Mean, spread and throughput
-    figure_5 = count_statistics(streams["Fig. 5"])
     scalars = [
         Comparison("Mean count, Fig. 5, equation-2 stream, against 1/Δμ",
-                   closed.mean_count(FIGURE_5[0]), figure_5.mean, MEAN_TOLERANCE),
+                   closed.mean_count(FIGURE_5[0]), stats["Fig. 5"].mean, MEAN_TOLERANCE),
         Comparison("Second term of equation 7 times N", SECOND_TERM,
                    closed.mean_count_correction(*FIGURE_5), 0.005),
     ]
     for name, (point, published) in DYNAMIC_RANGE.items():
-        stream = count_statistics(streams[name])
         scalars.append(Comparison(f"6σ_G, {name}, equation-2 stream", published,
-                                  stream.six_sigma_g, RANGE_TOLERANCE, relative=True))
+                                  stats[name].six_sigma_g, RANGE_TOLERANCE, relative=True))
         scalars.append(Comparison(f"6σ_G, {name}, equation 11", published,
                                   6 * closed.sigma_g(*point), RANGE_TOLERANCE, relative=True))
     best, bits = closed.best_throughput(OPTIMUM_SIGMA)
@@ -183,9 +181,9 @@ def compare(samples=DEFAULT_SAMPLES, circuit_samples=DEFAULT_CIRCUIT_SAMPLES, se
     for name in ("Fig. 5", "Fig. 10"):
         point = DYNAMIC_RANGE[name][0]
         counts = circuit_counts(*point, circuit_samples, seed)
-        stats = count_statistics(counts)
+        own = count_statistics(counts)
         circuit.append(CircuitPoint(
-            name, *point, stats.mean, stats.sigma_g, count_statistics(streams[name]).sigma_g,
+            name, *point, own.mean, own.sigma_g, stats[name].sigma_g,
             tuple(bit_p1(counts, bit) for bit in (2, 1, 0)),
             tuple(bit_p1(streams[name], bit) for bit in (2, 1, 0))))
 
