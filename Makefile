@@ -12,7 +12,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all build views test pending model check clean
+.PHONY: all build views test pending model guard check clean
 
 all: build
 
@@ -34,7 +34,7 @@ build: $(BIN)/bfd
 
 views: build
 	mkdir -p views/sky130
-	cp build/sky130/bfd_ring.spice build/sky130/bfd_ring.lef views/sky130/
+	cp build/sky130/bfd_osc.spice build/sky130/bfd_osc.lef views/sky130/
 
 # ---------------------------------------------------------------------------
 # Checks
@@ -51,7 +51,10 @@ pending:
 model: $(BIN)/bfd
 	$(BIN)/bfd model
 
-check: test build pending model
+guard: build
+	$(BIN)/python -m bfd.checks.guard_ring build/sky130/bfd_osc.gds bfd_osc
+
+check: test build pending model guard
 	for kit in $(KITS); do $(SIGNOFF) run -v signoff/bfd_$$kit.toml || exit 1; done
 
 clean:

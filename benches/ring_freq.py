@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# ring_freq.py -- frequency and current of bfd_ring from its waveforms
+# ring_freq.py -- frequency and current of bfd_osc from its waveforms
 # ---------------------------------------------------------------------------
 
 import os
@@ -16,15 +16,19 @@ WINDOW = (15e-9, 45e-9)
 FILES  = ("ring_code0.txt", "ring_code63.txt")
 
 
+COLUMNS = ["time", "v(osc_a)", "v(osc_b)", "i(Vsup)"]
+
+
 def measure(folder: Path, supply: float) -> list[tuple[str, float]]:
     frequencies, currents = [], []
     for name in FILES:
-        rows = read_wrdata(folder / name, ["time", "v(out)", "i(Vdd)"])
+        rows = read_wrdata(folder / name, COLUMNS)
         times = [row[0] for row in rows]
-        frequencies.append(frequency_mhz(rising_edges(times, [row[1] for row in rows],
-                                                      supply, *WINDOW)))
-        # the source current of Vdd is negative while it feeds the cell
-        currents.append(-1e6 * mean_value(times, [row[2] for row in rows], *WINDOW))
+        for column in (1, 2):
+            frequencies.append(frequency_mhz(rising_edges(times, [row[column] for row in rows],
+                                                          supply, *WINDOW)))
+        # the source current is negative while it feeds the cell
+        currents.append(-1e6 * mean_value(times, [row[3] for row in rows], *WINDOW))
     return [("freq_mhz", f) for f in frequencies] + [("idd_ua", i) for i in currents]
 
 

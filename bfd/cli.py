@@ -26,13 +26,14 @@ POINT_SAMPLES = 100_000
 # ---------------------------------------------------------------------------
 
 def design_for(spec):
+    from bfd.cells.osc import OscDesign
     from bfd.cells.ring import RingDesign
-    return RingDesign(stages=spec.ring.stages)
+    return OscDesign(ring=RingDesign(stages=spec.ring.stages))
 
 
 def build(spec_path: str, out_root: str = "build") -> Path:
     """Write every view of every cell; nothing is written on an error."""
-    from bfd.cells.ring import RingBuilder
+    from bfd.cells.osc import OscBuilder
     from bfd.kits import load_kit
     from bfd.views.gds import write_gds
     from bfd.views.lef import lef_text
@@ -40,10 +41,9 @@ def build(spec_path: str, out_root: str = "build") -> Path:
 
     spec = load_spec(spec_path)
     kit = load_kit(spec.kit)
-    ring = RingBuilder(kit, design_for(spec))
-    cells = [ring.build()]
-    placement = {"bfd_ring": {"unit": "nm", "drain_x": ring.drain_x, "gate_x": ring.gate_x,
-                              "levels": ring.levels}}
+    osc = OscBuilder(kit, design_for(spec))
+    cells = [osc.build()]
+    placement = {"bfd_osc": osc.placement}
 
     out = Path(out_root) / spec.kit
     out.mkdir(parents=True, exist_ok=True)

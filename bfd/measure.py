@@ -112,3 +112,82 @@ def mean_value(times: list[float], values: list[float], start: float, stop: floa
         v1 = values[k - 1] + (values[k] - values[k - 1]) * (t1 - times[k - 1]) / span
         total += 0.5 * (v0 + v1) * (t1 - t0)
     return total / (stop - start)
+
+
+# ---------------------------------------------------------------------------
+# Settling after the supply ramp
+# ---------------------------------------------------------------------------
+
+# Swing of a full-swing edge, as fractions of the supply
+SWING_LOW  = 0.1
+SWING_HIGH = 0.9
+
+
+def swing_edges(times: list[float], values: list[float], supply: float) -> list[float]:
+    """Mid-supply times of the rises from under 10 % to over 90 % of the supply."""
+    if not math.isfinite(supply) or supply <= 0:
+        raise MeasureError(f"supply {supply} V is not positive and finite")
+    low, middle, high = SWING_LOW * supply, 0.5 * supply, SWING_HIGH * supply
+    edges = []
+    armed = values[0] < low
+    crossing = None
+    for k in range(1, len(times)):
+        v0, v1 = values[k - 1], values[k]
+        if v1 < low:
+            armed, crossing = True, None
+        if armed and v0 < middle <= v1:
+            crossing = times[k - 1] + (middle - v0) * (times[k] - times[k - 1]) / (v1 - v0)
+        if armed and crossing is not None and v1 > high:
+            edges.append(crossing)
+            armed, crossing = False, None
+    return edges
+
+
+def settle_time(times: list[float], values: list[float], supply: float,
+                tolerance: float = 0.01, steady_cycles: int = 4,
+                least_cycles: int = 8) -> float:
+    """Earliest full-swing rising edge from which every cycle to the end of
+    the record stays within tolerance of the steady period, in seconds."""
+    # Two edges always enclose a full swing, since each must fall under 10 %
+    # after the last one rose over 90 %. A cycle that falls short therefore
+    # shows up as one cycle of two periods, and the period rule rejects it.
+    edges = swing_edges(times, values, supply)
+    periods = [b - a for a, b in zip(edges, edges[1:])]
+    if len(periods) < least_cycles:
+        raise MeasureError(f"{len(periods)} full-swing cycles, fewer than {least_cycles}")
+    steady = sum(periods[-steady_cycles:]) / steady_cycles
+
+    # Ring stopped before the end
+    # The record may end partway up a rise that has not reached 90 % yet, so
+    # the tail is allowed half a period more than one cycle.
+    tail = times[-1] - edges[-1]
+    if tail > 1.5 * steady:
+        raise MeasureError(f"no full-swing rising edge in the last {1e9 * tail:.3f} ns "
+                           f"of the record, {tail / steady:.1f} steady periods")
+
+    # Earliest edge of the settled run
+    first = len(periods)
+    while first > 0 and abs(periods[first - 1] - steady) <= tolerance * steady:
+        first -= 1
+    if first > len(periods) - steady_cycles:
+        raise MeasureError(f"the last {steady_cycles} cycles are not within "
+                           f"{100 * tolerance:g} % of their mean period of "
+                           f"{1e9 * steady:.3f} ns")
+    return edges[first]
+
+
+# ---------------------------------------------------------------------------
+# Drawn against extracted
+# ---------------------------------------------------------------------------
+
+def frequency_shift_pct(drawn_mhz: list[float], extracted_mhz: list[float]) -> float:
+    """Largest shift of a ring's frequency from drawn to extracted, in percent."""
+    if not drawn_mhz or len(drawn_mhz) != len(extracted_mhz):
+        raise MeasureError(f"{len(drawn_mhz)} drawn and {len(extracted_mhz)} extracted "
+                           f"frequencies do not pair up")
+    for kind, values in (("drawn", drawn_mhz), ("extracted", extracted_mhz)):
+        for index, value in enumerate(values):
+            if not math.isfinite(value) or value <= 0:
+                raise MeasureError(f"ring {index} of the {kind} netlist has no frequency "
+                                   f"({value})")
+    return max(100 * abs(d - e) / d for d, e in zip(drawn_mhz, extracted_mhz))

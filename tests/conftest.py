@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# conftest.py -- the SKY130 kit, one bfd_ring build and a private PDK copy
+# conftest.py -- the SKY130 kit, one bfd_osc build and a private PDK copy
 # ---------------------------------------------------------------------------
 
 from __future__ import annotations
@@ -23,10 +23,10 @@ def kit():
 
 
 @pytest.fixture(scope="module")
-def ring(kit):
-    """One bfd_ring cell, built once for each module that asks for it."""
-    from bfd.cells.ring import build_ring
-    return build_ring(kit)
+def osc(kit):
+    """One bfd_osc cell, built once for each module that asks for it."""
+    from bfd.cells.osc import build_osc
+    return build_osc(kit)
 
 
 # ---------------------------------------------------------------------------

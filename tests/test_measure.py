@@ -22,12 +22,15 @@ POST      = ROOT / "benches" / "ring_freq.py"
 VDD     = 1.8
 WINDOW  = (15e-9, 45e-9)
 COLUMNS = ["time", "v(out)"]
-BENCH_COLUMNS = ["time", "v(out)", "i(Vdd)"]
+BENCH_COLUMNS = ["time", "v(osc_a)", "v(osc_b)", "i(Vsup)"]
 
-# The good bench files are trapezoid waves, 0 to 1.8 V with 0.1 ns ramps, whose
-# mid-supply crossings fall at k * period + 0.55 ns, written in the layout
-# ngspice uses with wr_singlescale and wr_vecnames
-GOOD = {"ring_code0.txt": 1e3 / 3.2, "ring_code63.txt": 1e3 / 4.1}     # MHz
+# The good bench files hold trapezoid waves of rings A and B, 0 to 1.8 V with
+# 0.1 ns ramps, whose mid-supply crossings fall at k * period + 0.55 ns, and a
+# constant supply current, sampled at every corner of either wave in the
+# layout ngspice uses with wr_singlescale and wr_vecnames. ring_case() below
+# writes them, and a test holds the committed files equal to what it writes.
+GOOD = {"ring_code0.txt": (3.2e-9, 3.3e-9, -2.0e-4),                   # periods, current
+        "ring_code63.txt": (4.1e-9, 4.0e-9, -1.5e-4)}
 
 
 def wrdata(rows: list[tuple[float, ...]], names=("time", "v(out)")) -> str:
@@ -62,6 +65,38 @@ def trapezoid(period: float, low: float = 0.0, high: float = VDD, delay: float =
     return times, values
 
 
+def corners(period: float, delay: float = 0.5e-9, ramp: float = 0.1e-9,
+            stop: float = 45e-9) -> list[float]:
+    """Times at which a trapezoid wave changes slope."""
+    times, k = [], 0
+    while k * period + delay <= stop:
+        start = k * period + delay
+        times += [start, start + ramp, start + period / 2, start + period / 2 + ramp]
+        k += 1
+    return [t for t in times if t <= stop]
+
+
+def level(t: float, period: float, delay: float = 0.5e-9, ramp: float = 0.1e-9) -> float:
+    """Value of the trapezoid wave at time t."""
+    if t < delay:
+        return 0.0
+    phase = (t - delay) % period
+    if phase < ramp:
+        return VDD * phase / ramp
+    if phase < period / 2:
+        return VDD
+    if phase < period / 2 + ramp:
+        return VDD * (1 - (phase - period / 2) / ramp)
+    return 0.0
+
+
+def ring_case(period_a: float, period_b: float, current: float, stop: float = 45e-9) -> str:
+    """Text of one good ring bench file."""
+    times = sorted({round(t, 15) for t in [0.0, stop] + corners(period_a) + corners(period_b)})
+    return wrdata([(t, level(t, period_a), level(t, period_b), current) for t in times],
+                  BENCH_COLUMNS)
+
+
 def square(period: float, stop: float = 45e-9, step: float = 0.01e-9):
     """A square wave: the first sample of each half period jumps straight across."""
     return trapezoid(period, ramp=step, stop=stop, step=step)
@@ -77,11 +112,16 @@ def write(tmp_path: Path, text: str, name: str = "wave.txt") -> Path:
     return path
 
 
+@pytest.mark.parametrize("name", sorted(GOOD))
+def test_good_files_are_what_ring_case_writes(name):
+    assert (RING_GOOD / name).read_text(encoding="ascii") == ring_case(*GOOD[name])
+
+
 def test_read_good_file():
     rows = read_wrdata(RING_GOOD / "ring_code0.txt", BENCH_COLUMNS)
-    assert rows[0] == (0.0, 0.0, -2.0e-4)
+    assert rows[0] == (0.0, 0.0, 0.0, -2.0e-4)
     assert rows[-1][0] == pytest.approx(45e-9)
-    assert all(len(row) == 3 for row in rows)
+    assert all(len(row) == 4 for row in rows)
     assert all(a[0] < b[0] for a, b in zip(rows, rows[1:]))
 
 
@@ -316,17 +356,19 @@ def test_post_good():
     result = run_post(RING_GOOD, "1.8")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert lines == [f"freq_mhz = {GOOD['ring_code0.txt']:.3f}",
-                     f"freq_mhz = {GOOD['ring_code63.txt']:.3f}",
-                     "idd_ua = 200.000", "idd_ua = 150.000"]
-    assert lines[:2] == ["freq_mhz = 312.500", "freq_mhz = 243.902"]
+    assert lines == [f"freq_mhz = {1e-6 / period:.3f}"
+                     for name in ("ring_code0.txt", "ring_code63.txt")
+                     for period in GOOD[name][:2]] + ["idd_ua = 200.000", "idd_ua = 150.000"]
+    assert lines[:4] == ["freq_mhz = 312.500", "freq_mhz = 303.030",
+                         "freq_mhz = 243.902", "freq_mhz = 250.000"]
 
 
 def test_post_good_files_read_alike():
-    for name, mhz in GOOD.items():
+    for name, (period_a, period_b, _) in GOOD.items():
         rows = read_wrdata(RING_GOOD / name, BENCH_COLUMNS)
-        edges = rising_edges([r[0] for r in rows], [r[1] for r in rows], VDD, *WINDOW)
-        assert frequency_mhz(edges) == pytest.approx(mhz, abs=1e-6)
+        for column, period in ((1, period_a), (2, period_b)):
+            edges = rising_edges([r[0] for r in rows], [r[column] for r in rows], VDD, *WINDOW)
+            assert frequency_mhz(edges) == pytest.approx(1e-6 / period, abs=1e-6)
 
 
 @pytest.mark.parametrize("name", sorted(GOOD))

@@ -217,7 +217,7 @@ def test_cli_refuses_missing_spec(tmp_path, capsys):
     assert ": (file): " in capsys.readouterr().err
 
 
-def test_cli_good_build(tmp_path, capsys, ring):
+def test_cli_good_build(tmp_path, capsys, osc):
     from bfd.views.lef import lef_text
     from bfd.views.spice import spice_text
 
@@ -225,12 +225,12 @@ def test_cli_good_build(tmp_path, capsys, ring):
     assert [p.name for p in tmp_path.iterdir()] == ["sky130"]
     folder = tmp_path / "sky130"
     written = {p.name for p in folder.iterdir()}
-    assert {"bfd_ring.gds", "bfd_ring.lef", "bfd_ring.spice"} <= written
+    assert {"bfd_osc.gds", "bfd_osc.lef", "bfd_osc.spice"} <= written
     for item in folder.iterdir():
         # no staging folder is left behind, and nothing is empty
         assert item.is_file() and item.stat().st_size > 0, item.name
-    assert (folder / "bfd_ring.spice").read_text() == spice_text(ring, GENERATOR)
-    assert (folder / "bfd_ring.lef").read_text() == lef_text(ring, GENERATOR)
+    assert (folder / "bfd_osc.spice").read_text() == spice_text(osc, GENERATOR)
+    assert (folder / "bfd_osc.lef").read_text() == lef_text(osc, GENERATOR)
     assert capsys.readouterr().out == f"bfd: wrote {folder}\n"
 
 
@@ -238,7 +238,7 @@ def test_cli_spec_at_min_stages_builds_or_is_refused(tmp_path):
     out = tmp_path / "out"
     code = main(["build", case("stages_at_min"), "--out", str(out)])
     if code == 0:
-        assert (out / "sky130" / "bfd_ring.spice").is_file()
+        assert (out / "sky130" / "bfd_osc.spice").is_file()
     else:
         assert code == 2
         assert not out.exists()

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_views.py -- SPICE, GDS and LEF views of bfd_ring agree with each other
+# test_views.py -- SPICE, GDS and LEF views of bfd_osc agree with each other
 # ---------------------------------------------------------------------------
 
 from __future__ import annotations
@@ -27,6 +27,9 @@ SPEC = ROOT / "specs" / "sky130.toml"
 DEVICE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=([0-9.]+) l=([0-9.]+) "
                     r"ad=([0-9.]+) as=([0-9.]+) pd=([0-9.]+) ps=([0-9.]+)$")
 
+# One resistor line: XR<n> first second model w=<um> l=<um>
+RESISTOR = re.compile(r"^XR(\d+) (\S+) (\S+) (\S+) w=([0-9.]+) l=([0-9.]+)$")
+
 
 def nm(microns: float) -> int:
     return round(microns * 1000)
@@ -37,22 +40,22 @@ def nm(microns: float) -> int:
 # ---------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def spice(ring):
-    return spice_text(ring, GENERATOR)
+def spice(osc):
+    return spice_text(osc, GENERATOR)
 
 
 @pytest.fixture(scope="module")
-def lef(ring):
-    return lef_text(ring, GENERATOR)
+def lef(osc):
+    return lef_text(osc, GENERATOR)
 
 
 @pytest.fixture(scope="module")
-def gds(ring, tmp_path_factory):
+def gds(osc, tmp_path_factory):
     """The cell's GDS, written to a file and read back."""
-    path = tmp_path_factory.mktemp("gds") / f"{ring.name}.gds"
-    write_gds(ring, path)
+    path = tmp_path_factory.mktemp("gds") / f"{osc.name}.gds"
+    write_gds(osc, path)
     library = gdstk.read_gds(str(path))
-    assert [cell.name for cell in library.cells] == [ring.name]
+    assert [cell.name for cell in library.cells] == [osc.name]
     return library.cells[0]
 
 
@@ -66,7 +69,7 @@ def box_nm(item: gdstk.Polygon | gdstk.Cell) -> tuple[int, int, int, int]:
 
 
 @pytest.fixture(scope="module")
-def netlist(spice, ring, kit):
+def netlist(spice, osc, kit):
     """Devices of the SPICE text as (kind, W nm, L nm), and the subcircuit ports."""
     models = {model: kind for kind, model in kit.devices.items()}
     lines = spice.splitlines()
@@ -74,7 +77,7 @@ def netlist(spice, ring, kit):
     assert len(header) == 1
     devices = []
     for line in lines:
-        if not line.startswith("X"):
+        if not line.startswith("X") or RESISTOR.match(line):
             continue
         match = DEVICE.match(line)
         assert match, f"device line not understood: {line!r}"
@@ -104,15 +107,29 @@ def gates(gds, kit):
 # (a) Devices of the netlist and gates of the layout
 # ---------------------------------------------------------------------------
 
-def test_netlist_ports_are_the_cell_ports(netlist, ring):
+def test_netlist_ports_are_the_cell_ports(netlist, osc):
     ports, _ = netlist
-    assert ports == ring.ports
+    assert ports == osc.ports
 
 
-def test_netlist_is_the_device_list(netlist, ring):
+def test_netlist_is_the_device_list(netlist, osc):
     _, devices = netlist
-    assert devices == [(d.kind, d.w_nm, d.l_nm) for d in ring.devices]
+    assert devices == [(d.kind, d.w_nm, d.l_nm) for d in osc.devices]
     assert {kind for kind, _, _ in devices} == {"nmos", "pmos"}
+
+
+def test_resistors_are_the_drawn_poly_resistors(spice, osc, gds, kit):
+    """Each resistor line gives the size of one poly body under the marker,
+    whose current runs upwards: w across, l along y."""
+    lines = [RESISTOR.match(line) for line in spice.splitlines() if RESISTOR.match(line)]
+    assert [(m.group(2), m.group(3), m.group(4), nm(float(m.group(5))), nm(float(m.group(6))))
+            for m in lines] == [(r.first, r.second, kit.resistors[r.kind][0], r.w_nm, r.l_nm)
+                                for r in osc.resistors]
+    assert {(r.first, r.second) for r in osc.resistors} == {("vdd", "vdd_a"), ("vdd", "vdd_b")}
+    bodies = gdstk.boolean(on_layer(gds, kit.layers["poly.drawing"]),
+                           on_layer(gds, kit.layers["poly.res"]), "and")
+    assert sorted((x1 - x0, y1 - y0) for x0, y0, x1, y1 in map(box_nm, bodies)) == \
+        sorted((r.w_nm, r.l_nm) for r in osc.resistors)
 
 
 def test_junction_area_is_the_drawn_source_and_drain(spice, gds, kit):
@@ -154,10 +171,10 @@ def test_gates_cross_whole_diffusion(gates, gds, kit):
         assert dx0 < x0 and x1 < dx1, f"gate at {(x0, y0, x1, y1)} has no source or drain"
 
 
-def test_gates_are_vertical_poly_stripes(gates, ring):
+def test_gates_are_vertical_poly_stripes(gates, osc):
     """Every gate is cut from one drawn poly rectangle of the same width that
     runs at least across it: the stripes of mos_strip are vertical."""
-    stripes = ring.layer_shapes("poly")
+    stripes = osc.layer_shapes("poly")
     for gate, _ in gates:
         x0, y0, x1, y1 = box_nm(gate)
         assert any(s.x0 == x0 and s.x1 == x1 and s.y0 <= y0 and y1 <= s.y1
@@ -204,17 +221,17 @@ def test_separate_builds_are_identical(tmp_path):
     first = build_in_subprocess(tmp_path / "first", "1")
     second = build_in_subprocess(tmp_path / "second", "2")
     names = sorted(p.name for p in first.iterdir())
-    assert {"bfd_ring.gds", "bfd_ring.lef", "bfd_ring.spice"} <= set(names)
+    assert {"bfd_osc.gds", "bfd_osc.lef", "bfd_osc.spice"} <= set(names)
     assert sorted(p.name for p in second.iterdir()) == names
     for name in names:
         assert (first / name).read_bytes() == (second / name).read_bytes(), name
 
 
-def test_writers_repeat(ring, spice, lef, tmp_path):
-    assert spice_text(ring, GENERATOR) == spice
-    assert lef_text(ring, GENERATOR) == lef
-    write_gds(ring, tmp_path / "a.gds")
-    write_gds(ring, tmp_path / "b.gds")
+def test_writers_repeat(osc, spice, lef, tmp_path):
+    assert spice_text(osc, GENERATOR) == spice
+    assert lef_text(osc, GENERATOR) == lef
+    write_gds(osc, tmp_path / "a.gds")
+    write_gds(osc, tmp_path / "b.gds")
     assert (tmp_path / "a.gds").read_bytes() == (tmp_path / "b.gds").read_bytes()
 
 
@@ -243,8 +260,8 @@ def lef_pins(lef: str) -> dict[str, dict]:
     return pins
 
 
-def test_lef_size_is_cell_bbox(lef, ring, gds):
-    x0, y0, x1, y1 = ring.bbox()
+def test_lef_size_is_cell_bbox(lef, osc, gds):
+    x0, y0, x1, y1 = osc.bbox()
     assert (x0, y0) == (0, 0)
     sizes = re.findall(r"^  SIZE ([0-9.]+) BY ([0-9.]+) ;$", lef, re.M)
     assert len(sizes) == 1
@@ -252,17 +269,17 @@ def test_lef_size_is_cell_bbox(lef, ring, gds):
     assert box_nm(gds) == (x0, y0, x1, y1)
 
 
-def test_lef_macro(lef, ring):
-    assert f"\nMACRO {ring.name}\n" in lef
-    assert f"\n  FOREIGN {ring.name} 0.000 0.000 ;\n" in lef
-    assert lef.endswith(f"END {ring.name}\n\nEND LIBRARY\n")
+def test_lef_macro(lef, osc):
+    assert f"\nMACRO {osc.name}\n" in lef
+    assert f"\n  FOREIGN {osc.name} 0.000 0.000 ;\n" in lef
+    assert lef.endswith(f"END {osc.name}\n\nEND LIBRARY\n")
 
 
-def test_lef_pin_for_every_port(lef, ring):
+def test_lef_pin_for_every_port(lef, osc):
     pins = lef_pins(lef)
-    assert list(pins) == ring.ports
+    assert list(pins) == osc.ports
     metals = {"li": "li1", "met1": "met1", "met2": "met2"}
-    for pin in ring.pins:
+    for pin in osc.pins:
         entry = pins[pin.name]
         assert entry["direction"] == pin.direction
         assert entry["use"] == pin.use
@@ -273,22 +290,23 @@ def test_lef_pin_for_every_port(lef, ring):
 def test_lef_supply_pins(lef):
     pins = lef_pins(lef)
     assert (pins["vdd"]["use"], pins["vss"]["use"]) == ("POWER", "GROUND")
-    assert pins["out"]["direction"] == "OUTPUT"
-    assert pins["enable"]["direction"] == "INPUT"
+    for side in ("a", "b"):
+        assert pins[f"osc_{side}"]["direction"] == "OUTPUT"
+        assert pins[f"enable_{side}"]["direction"] == "INPUT"
 
 
 # ---------------------------------------------------------------------------
 # (d) Port labels in the GDS
 # ---------------------------------------------------------------------------
 
-def test_every_port_is_labelled(gds, ring):
-    assert sorted(label.text for label in gds.labels) == sorted(ring.ports)
+def test_every_port_is_labelled(gds, osc):
+    assert sorted(label.text for label in gds.labels) == sorted(osc.ports)
 
 
-def test_labels_lie_on_their_pins(gds, ring, kit):
+def test_labels_lie_on_their_pins(gds, osc, kit):
     """Each port's label is on the label layer of its pin's metal, over a pin
     shape on that metal's pin layer, which lies on drawn metal."""
-    for pin in ring.pins:
+    for pin in osc.pins:
         labels = [label for label in gds.labels if label.text == pin.name]
         assert labels, f"port {pin.name} has no label"
         pin_shapes = on_layer(gds, kit.layers[PIN[pin.layer]])

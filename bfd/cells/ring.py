@@ -538,9 +538,17 @@ class RingBuilder:
         # placement facts for benches, faults and studies, before the origin moves
         x_shift, y_shift = cell.bbox()[:2]
         self.drain_x = {name: x - x_shift for name, x in drain_x.items()}
+        self.source_x = sorted(regions[index] - x_shift for s, _, regions, _ in placed
+                               for index, net in enumerate(s.nmos)
+                               if net == "vss" and (s.nmos_cut or [True] * len(s.nmos))[index]
+                               and s.pmos[index] == "vdd")
         self.gate_x = {s.name: [x - x_shift for x in gates] for s, _, _, gates in placed}
         self.levels = {"nmos_bottom": y_n0 - y_shift, "nmos_top": y_n1 - y_shift,
                        "pmos_bottom": y_p0 - y_shift, "pmos_top": y_p1 - y_shift}
+        self.supply = {"x_vdd": x_vdd - x_shift, "x_vss": x_vss - x_shift,
+                       "x_left": x_left - x_shift, "x_right": x_right - x_shift,
+                       "y_vdd": y_nt - y_shift, "y_vss": y_pt - y_shift,
+                       "y_vss_bottom": y_bt - y_shift, "rail_width": rail_w}
         cell.move_origin()
         cell.check_ports()
         return cell

@@ -25,6 +25,7 @@ class Kit:
     layers:     dict[str, tuple[int, int]]
     rules_nm:   dict[str, int]
     sources:    dict[str, str] = field(default_factory=dict)
+    resistors:  dict[str, tuple[str, bool]] = field(default_factory=dict)
 
     def rule(self, name: str) -> int:
         return self.rules_nm[name]

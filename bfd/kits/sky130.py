@@ -32,6 +32,13 @@ DEVICES = {
     "pmos": "sky130_fd_pr__pfet_01v8",
 }
 
+# Resistors: model and whether the model is a subcircuit. The li resistor
+# crashes Magic's resistance extraction, so supply filters use poly
+RESISTORS = {
+    "li":   ("sky130_fd_pr__res_generic_l1", False),
+    "poly": ("sky130_fd_pr__res_generic_po", True),
+}
+
 # Rules the drawing uses, each with the runset that states it
 RULES_LYDRC = [
     "poly.1a", "poly.2", "poly.4", "poly.5", "poly.6", "poly.7", "poly.8",
@@ -53,7 +60,7 @@ RULES_MAGIC = ["licon.5c"]
 LAYERS = [
     "diff.drawing", "tap.drawing", "nwell.drawing", "poly.drawing",
     "nsdm.drawing", "psdm.drawing", "npc.drawing", "licon1.drawing",
-    "li1.drawing", "li1.label", "li1.pin", "mcon.drawing",
+    "li1.drawing", "li1.label", "li1.pin", "li1.res", "poly.res", "mcon.drawing",
     "met1.drawing", "met1.label", "met1.pin", "via.drawing",
     "met2.drawing", "met2.label", "met2.pin", "prBoundary.boundary",
 ]
@@ -164,6 +171,7 @@ def load(root: Path) -> Kit:
         vdd        = 1.8,
         grid_nm    = 5,
         devices    = dict(DEVICES),
+        resistors  = dict(RESISTORS),
         layers     = layers,
         rules_nm   = rules,
         sources    = {key: title for key, (_, title) in SOURCES.items()},

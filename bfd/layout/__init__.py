@@ -13,6 +13,8 @@ DRAWING = {
     "npc":   "npc.drawing",
     "licon": "licon1.drawing",
     "li":    "li1.drawing",
+    "lires": "li1.res",
+    "polyres": "poly.res",
     "mcon":  "mcon.drawing",
     "met1":  "met1.drawing",
     "via":   "via.drawing",

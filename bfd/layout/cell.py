@@ -53,6 +53,16 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Resistor:
+    name:   str
+    kind:   str            # key of the kit's resistor models
+    first:  str
+    second: str
+    w_nm:   int
+    l_nm:   int
+
+
+@dataclass(frozen=True)
 class Pin:
     name:      str
     layer:     str         # met1 or met2
@@ -67,6 +77,7 @@ class Cell:
     kit:     Kit
     ports:   list[str]
     devices: list[Device] = field(default_factory=list)
+    resistors: list[Resistor] = field(default_factory=list)
     shapes:  list[Rect]   = field(default_factory=list)
     pins:    list[Pin]    = field(default_factory=list)
     nets:    set[str]     = field(default_factory=set)
@@ -95,6 +106,14 @@ class Cell:
         record = Device(name, kind, drain, gate, source, body, w_nm, l_nm, *junctions)
         self.devices.append(record)
         self.nets.update((drain, gate, source, body))
+        return record
+
+    def resistor(self, kind: str, first: str, second: str, w_nm: int, l_nm: int) -> Resistor:
+        if kind not in self.kit.resistors:
+            raise LayoutError(f"{self.name}: unknown resistor kind {kind}")
+        record = Resistor(f"R{len(self.resistors) + 1}", kind, first, second, w_nm, l_nm)
+        self.resistors.append(record)
+        self.nets.update((first, second))
         return record
 
     def pin(self, name: str, layer: str, rect: Rect, direction: str = "INPUT",

@@ -159,7 +159,8 @@ class Strip:
 def mos_strip(cell: Cell, kind: str, x0: int, y0: int, width: int, length: int,
               regions: list[str], gates: list[str], body: str,
               contacted: list[bool] | None = None, implant: bool = True,
-              endcap_low: int | None = None, endcap_high: int | None = None) -> Strip:
+              endcap_low: int | None = None, endcap_high: int | None = None,
+              cut_space: int | None = None) -> Strip:
     """A diffusion strip crossed by gates; regions and gates alternate."""
     if len(regions) != len(gates) + 1 or not gates:
         raise LayoutError(f"{cell.name}: a strip needs one more region than gates")
@@ -195,7 +196,7 @@ def mos_strip(cell: Cell, kind: str, x0: int, y0: int, width: int, length: int,
     for index, net in enumerate(regions):
         if not contacted[index]:
             continue
-        cuts = cut_column(cell, "licon", region_x[index], cut_y0, cut_y1)
+        cuts = cut_column(cell, "licon", region_x[index], cut_y0, cut_y1, cut_space)
         column_y0, column_y1 = cuts[0].y0, cuts[-1].y1
         half = p.li_width // 2
         cell.rect("li", region_x[index] - half, column_y0 - p.li_overlap,
@@ -276,39 +277,42 @@ def tap_column(cell: Cell, kind: str, x_center: int, y0: int, y1: int,
     return tap, li
 
 
-def strap_mcons(cell: Cell, li: Rect, metal_width: int) -> Rect:
+def strap_mcons(cell: Cell, li: Rect, metal_width: int, space: int | None = None) -> Rect:
     """Met1 over a tap's li, tied to it by a row or column of mcons."""
     horizontal = li.width >= li.height
     if horizontal:
         y = (li.y0 + li.y1) // 2
-        cut_row(cell, "mcon", y, li.x0, li.x1)
+        cut_row(cell, "mcon", y, li.x0, li.x1, space)
         return hwire(cell, "met1", li.x0, li.x1, y, metal_width)
     x = (li.x0 + li.x1) // 2
-    cut_column(cell, "mcon", x, li.y0, li.y1)
+    cut_column(cell, "mcon", x, li.y0, li.y1, space)
     return vwire(cell, "met1", x, li.y0, li.y1, metal_width)
 
 
 def guard_ring(cell: Cell, kind: str, x0: int, y0: int, x1: int, y1: int,
-               metal_width: int) -> list[Rect]:
-    """Closed tap ring whose outer edge is the given box; returns its met1."""
+               metal_width: int, space: int | None = None) -> list[Rect]:
+    """Closed tap ring whose outer edge is the given box; returns its met1.
+
+    A space wider than the rule's spreads the cuts, which keeps the
+    extracted network small where the ring carries no current."""
     p = Pitches.of(cell)
     rule = cell.kit.rule
     h = p.tap_height
     metal = []
     for y in (y0 + h // 2, y1 - h + h // 2):
-        _, li = tap_strip(cell, kind, x0, x1, y)
-        metal.append(strap_mcons(cell, li, metal_width))
+        _, li = tap_strip(cell, kind, x0, x1, y, space=space)
+        metal.append(strap_mcons(cell, li, metal_width, space))
     # side columns start clear of the corner cuts of the rows
     clear = h + rule("licon.2")
     for x in (x0 + h // 2, x1 - h + h // 2):
         cell.rect("tap", x - h // 2, y0, x - h // 2 + h, y1)
-        cuts = cut_column(cell, "licon", x, y0 + clear, y1 - clear)
+        cuts = cut_column(cell, "licon", x, y0 + clear, y1 - clear, space)
         li = cell.rect("li", x - p.cut // 2, cuts[0].y0 - p.li_overlap,
                        x + p.cut // 2, cuts[-1].y1 + p.li_overlap)
         grow = rule("implant.enclosure")
         cell.rect("psdm" if kind == "ptap" else "nsdm", x - h // 2 - grow, y0 - grow,
                   x - h // 2 + h + grow, y1 + grow)
-        metal.append(strap_mcons(cell, li, metal_width))
+        metal.append(strap_mcons(cell, li, metal_width, space))
     # metal across the corners
     for x in (x0, x1 - metal_width):
         cell.rect("met1", x, y0, x + metal_width, y1)

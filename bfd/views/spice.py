@@ -25,5 +25,9 @@ def spice_text(cell: Cell, generator: str) -> str:
                      f"{device.body} {model} w={microns(device.w_nm)} l={microns(device.l_nm)} "
                      f"ad={square_microns(device.ad_nm2)} as={square_microns(device.as_nm2)} "
                      f"pd={microns(device.pd_nm)} ps={microns(device.ps_nm)}")
+    for resistor in cell.resistors:
+        model, subcircuit = cell.kit.resistors[resistor.kind]
+        lines.append(f"{'X' if subcircuit else ''}{resistor.name} {resistor.first} {resistor.second} {model} "
+                     f"w={microns(resistor.w_nm)} l={microns(resistor.l_nm)}")
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"

@@ -4,8 +4,10 @@ lamina-beat is a sizing and layout generator for a beat-frequency-detector
 true random number generator. From one typed specification it writes the ring
 oscillator pair with its varactor trim banks, sampler, 10-bit counter and
 calibration loop, with SPICE, GDS and LEF views drawn from one cell object.
-The SKY130 ring with its 6-bit trim bank (`bfd_ring`) and the statistical
-model of the count (`bfd/model/`, described in `doc/model.rst`) are built now.
+The SKY130 ring pair `bfd_osc` (two rings with 6-bit trim banks, each fed
+through its own supply filter, inside one guard ring, described in
+`doc/osc.rst`) and the statistical model of the count (`bfd/model/`,
+described in `doc/model.rst`) are built now.
 The other cells of the block and the SG13G2 port are listed as open rows in
 `signoff/pending`.
 
@@ -14,7 +16,7 @@ The other cells of the block and the SG13G2 port are listed as open rows in
 | Command | Effect |
 |---|---|
 | `make` | Creates the virtual environment in `.venv` on first use and builds the default specification (`specs/sky130.toml`) into `build/sky130/` |
-| `make check` | Runs the tests, builds every layout and netlist from source, prints `signoff/pending`, prints the model's comparison with the reference and runs `signoff run` for each kit that has a configuration |
+| `make check` | Runs the tests, builds every layout and netlist from source, prints `signoff/pending`, prints the model's comparison with the reference, runs the project's guard-ring check on the built `bfd_osc` and runs `signoff run` for each kit that has a configuration |
 | `bfd model` | Prints the count model beside the published figures of the reference paper; with `--delta-mu` and `--sigma`, the count statistics of one operating point |
 
 `.ci/run` installs what it uses and calls `make check` on a clean clone.
@@ -33,7 +35,7 @@ not signed off.
 
 | Folder | Contents |
 |---|---|
-| `bfd/` | The generator: specification loader, kits, layout primitives, cells, view writers, bench measurements and the count model |
+| `bfd/` | The generator: specification loader, kits, layout primitives, cells, view writers, bench measurements, the count model and the project's own checks |
 | `specs/` | Specification of each kit |
 | `benches/` | ngspice decks and their measurement scripts, run by `signoff` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |

@@ -1,0 +1,1 @@
+`ring_case()` in tests/test_measure.py writes both files of this folder.
