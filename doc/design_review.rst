@@ -2,10 +2,10 @@ Design review
 =============
 
 The block has two ring oscillators with 6-bit varactor trim banks, a sampler,
-a 10-bit counter, a capture register and a calibration loop. Only bfd_ring (one
-ring with its trim bank) is built so far. Most findings therefore wait for
-benches and cells that do not exist yet, and each such row names the bench or
-row that will cover it. The plan of record is "BFD TRNG Core Generator:
+a 10-bit counter, a capture register and a calibration loop. Only bfd_osc (the
+ring pair with its supply filters and guard ring) is built so far. Most
+findings therefore wait for benches and cells that do not exist yet, and each
+such row names the bench or row that will cover it. The plan of record is "BFD TRNG Core Generator:
 Architecture", and a section number below refers to it unless another document
 is named.
 
@@ -474,7 +474,10 @@ test or run that covers each.
        split. Samples run at the typical corner only, as the sign-off runs a
        row with samples, so the review's case of samples at every corner does
        not arise.
-     - plan:budget:ci, until bfd_osc and bfd_core are timed.
+     - Replaced by the plan's second revision, whose allotments rest on
+       measured costs. The cost of extracted bfd_osc is measured in "Flow
+       costs of the SKY130 block" (sections 1 to 3), and each bench over its
+       allotment stands open as plan:budget:BENCH.
    * - 5
      - A full-beat run of 2,000 ns holds one count only up to about 312, so a
        lock at 300 slowed 12% by pulling (336) would read as no beat.
@@ -541,3 +544,80 @@ the lock window spans 272 to 301 at s = 0.035% and 272 to 309 at 0.044%,
 the smallest count at the edge of coverage is 16.9 against the guard of 8,
 the rings and logic stay under 1.5 mA, its model started in the fundamental
 mode within 14.2 ns at ss_cold, and the longest search takes 67 us.
+
+5 Findings of the review of the second revision
+-----------------------------------------------
+
+The findings R12 to R16 of "Design review of the architecture" (section 3)
+are listed below with the fix that the plan carries and the test or run that
+covers each. Steps are those of the plan's order of work (section 10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R12
+     - Straps of its own do not isolate a ring. At the 15th harmonic (2.42 GHz
+       at tt) the transfer impedance between the rings stays near 4 ohm with
+       0.2 to 2 ohm straps and 20 pF, and scaled to the extracted rings the
+       lock range comes to about 0.056 % at tt and 0.079 % at ss_cold, over
+       the 0.05 % limit. The pulling bench also lacked the logic's current on
+       ring B's edges.
+     - high
+     - Each ring behind its own resistor of about 20 ohm into about 10 pF,
+       and a stand-in load for the logic's charge in the pulling bench.
+     - Partly covered. bfd_osc is built with a poly resistor and 1,280 um2
+       of MOS decoupling a ring. The drawn filter measured 18.9 ohm and
+       10.88 pF against 18.48 ohm and 10.66 pF by hand, and the extracted
+       one 36.9 ohm and 11.2 pF, with 8.8 ohm of wiring between the ring and
+       its decoupling ("bfd_osc: ring oscillator pair with filtered
+       supplies", section 5). The lock_range row at every corner, the
+       stand-in load and the full-beat make target are not covered yet
+       (step 5, bfd_sky130:spec:lock_range and plan:case:3).
+   * - R13
+     - The drift budget left out the step's own factors. With m = -0.25 %,
+       s = 0.04 % and K = 0.02 % the loop locks at p = 48 (count 285) and
+       reads 530 at 1.62 V and -40 °C. A seeded model fails 1.6 % of parts.
+     - high
+     - Step factors in the drift budget, a fixed offset element on ring B with
+       its drift measured, more gate area bought with less logic current, and
+       under 0.02 % failures a part.
+     - Not covered yet. The drift and drift_mc rows and the 500-sample make
+       target (step 8, plan:review:3).
+   * - R14
+     - Capture and loop flops on the free-running clock add 0.39 to 0.47 mA,
+       so the block draws 1.64 to 1.72 mA against 1.5 mA.
+     - medium
+     - A gated ring B clock for the capture, toggle and loop flops, balanced
+       against the counter's clock and timed with it at every corner.
+     - Not covered yet. The current row at ff_hot (step 7) and the logic
+       bench at every corner (step 6).
+   * - R15
+     - The logic bench cannot reach the lock threshold within its allotment:
+       a lock boundary alone costs 32 core-minutes unpreset.
+     - high
+     - The logic bench presets its flip-flops by .ic in many short runs, and
+       the long unpreset sequences run as a make target.
+     - Not covered yet. The cost of the logic bench in "Flow costs of the
+       SKY130 block" and the long-sequence make target (step 6).
+   * - R16
+     - The flow budget did not close at its own costs: at least 256
+       core-minutes a kit against 152, and 64 minutes for both kits on 8
+       cores.
+     - high
+     - One measured period a reading, presets in the logic bench, every bench
+       priced before it is built, and a netlist about 2.5 times cheaper at
+       equal figures.
+     - Partly covered, the measured part. Extracted bfd_osc costs 1.62
+       core-seconds a simulated ns at 50 ps and 3.20 at 20 ps, four times the
+       0.35 and 0.8 of two extracted bfd_ring instances, because of the
+       decoupling's network. The ring, startup and pex benches together take
+       more than their 5 core-minutes and stand open as plan:budget:ring,
+       plan:budget:startup and plan:budget:pex ("Flow costs of the SKY130
+       block", sections 2 and 3). The cheaper netlist is step 3a.
+

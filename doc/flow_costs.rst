@@ -1,8 +1,168 @@
 Flow costs of the SKY130 block
 ==============================
 
-1 Measured costs of bfd_ring
+1 Checks of bfd_osc
+-------------------
+
+The sign-off checks of ``bfd_osc`` (498 devices, 7,607 um2) were timed one by
+one with ``/usr/bin/time`` around ``signoff run signoff/bfd_sky130.toml --only
+CHECK`` on this machine (8 cores). Core time is user and system time of the
+command and its children. The pex check extracts the layout with resistance
+and capacitance (17,700 resistors and 847.6 fF of wiring) and matches it to
+the schematic.
+
+============ ========== ===========
+Check        Wall (s)   Core (s)
+============ ========== ===========
+drc          5.3        7.9
+lvs          1.9        2.7
+pex          6.2        6.9
+lef          0.8        1.5
+============ ========== ===========
+
+2 Simulation cost of the extracted pair
+---------------------------------------
+
+The cost per simulated ns of extracted ``bfd_osc`` was measured with
+``python3 studies/flow_costs/pair_cost.py`` at tt, codes 0, on the netlist of
+the sign-off's pex check and behind the source model, 40 ns a run, four runs
+at a time. In the one-ring runs ring B's enable is held low.
+
+======================= ====== ========== ============ ===========
+Setting                 Rings  Step (ps)  Core s/ns    f_A (MHz)
+======================= ====== ========== ============ ===========
+Both rings, 50 ps       2      50         1.62         158.846
+One ring, 50 ps         1      50         1.72         159.111
+Both rings, 20 ps       2      20         3.20         159.114
+One ring, 20 ps         1      20         3.14         159.352
+======================= ====== ========== ============ ===========
+
+A stopped ring saves nothing, as on two ``bfd_ring`` instances, where the plan
+measured 0.35 core-seconds a ns at 50 ps and 0.8 at 20 ps. The pair costs
+about four times as much, because of its supply network rather than its
+rings. The netlist holds 17,700 resistors against 3,334 of one ``bfd_ring``,
+most of them on vss and the rings' vdd in the decoupling, its straps and its
+taps. Two probes of variants of the layout, each extracted by ``signoff
+extract`` and simulated for 40 ns at 50 ps beside two others, show the share.
+Without the met2 straps between ring and decoupling the pair cost 1.04 core-s
+a ns against 1.39 for the layout as built, and straps at every column cost
+1.82. In an earlier drawing with spread contacts on the poly bars, halving the
+decoupling rows cut the cost from 0.87 to 0.61. Cutting this cost at the same
+figures is the next step of the plan (step 3a).
+
+3 Benches of bfd_osc
+--------------------
+
+Each bench was timed at each corner with ``/usr/bin/time`` around ``signoff
+sim signoff/bfd_sky130.toml BENCH --corner CORNER``, four at a time. Each run
+includes its own extraction of about 7 core-seconds. The ring bench simulates
+two transients of 45 ns at 50 ps, the startup bench one of 150 ns at 50 ps,
+and the pex bench 45 ns of the extracted and the drawn pair in one run. The
+stage-short fault runs the ring bench once more at every corner.
+
+========== =========== =========== =========== ==================
+Bench      tt (core s) ss_cold     ff_hot      Three corners
+========== =========== =========== =========== ==================
+ring       115.7       108.3       125.7       349.7
+startup    203.3       194.7       226.6       624.6
+pex        103.6       91.3        97.2        292.1
+========== =========== =========== =========== ==================
+
+With the stage-short fault the three benches take about 1,300 core-seconds,
+22 core-minutes a kit, against the 5 core-minutes that the plan allots to
+ring, startup and pex together. Each of the three stands open as
+plan:budget:ring, plan:budget:startup and plan:budget:pex. No corner, code or
+period was dropped to shorten them. A whole ``signoff run -v
+signoff/bfd_sky130.toml`` with both faults took 318 s of wall time and
+1,496 core-seconds (25 core-minutes). Section 5 gives the time of the whole
+``.ci/run``.
+
+4 Budget of the whole block
+---------------------------
+
+The allotments of "BFD TRNG Core Generator: Architecture" (section 8) are listed below against what is
+measured so far. Items without a cell or bench are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Item
+     - Allotment (core-minutes a kit)
+     - Measured
+   * - pytest, build, DRC, LVS, extraction and LEF of every cell
+     - 5
+     - 0.3 for the checks of bfd_osc, and about 1 for the tests and the model
+       (section 6)
+   * - ring, startup, pex
+     - 5
+     - 22 with the stage-short fault (section 3), open
+   * - trim, three corners and its fault
+     - 15
+     - not built
+   * - lock range, three corners
+     - 10
+     - not built
+   * - calibration, 40 samples and three corners
+     - 25
+     - not built
+   * - drift, three corners and 10 samples
+     - 30
+     - not built
+   * - logic, three corners and the reset fault
+     - 30
+     - not built
+   * - current, three corners
+     - 5
+     - not built
+   * - capture, two corners
+     - 20
+     - not built
+   * - jitter (stretch)
+     - 5
+     - not built
+   * - Total
+     - 150
+     -
+
+At 1.62 core-seconds a ns the plan's benches would cost about 4.6 times its
+assumption of a netlist 2.5 times cheaper than the two-ring probe, so the cut
+of step 3a must reach about 0.3 core-seconds a ns at 50 ps and 0.7 at 20 ps
+before the later benches fit.
+
+5 CI time
+---------
+
+CI_TIME_PLACEHOLDER
+
+6 Count model
+-------------
+
+The count model runs in CI twice, in its tests and in ``bfd model``, which
+prints the comparison with the reference. Both run on one core, and
+``OPENBLAS_NUM_THREADS = 1`` keeps NumPy's import from starting a thread on
+every core. The costs below were measured with ``/usr/bin/time`` on this
+machine (8 cores).
+
+================================================ ========== ===========
+Step                                             Wall (s)   Core (s)
+================================================ ========== ===========
+``bfd model`` (10^6 and 2·10^5 counts a point)   26.4       26.4
+Tests of the model (235 of the 440 tests)        20.1       20.1
+``.ci/run`` on a clean clone, whole              95.6       154.6
+================================================ ========== ===========
+
+The whole run thus rose from 116 to 155 core-seconds. The model's share, about
+47 core-seconds, lies well within the 5 core-minutes that the plan gives the
+tests, the build and the checks of every cell, and it does not grow with the
+block. Its draws are counted, not timed:
+the streams stop at a number of counts, never at a time limit.
+
+7 Measured costs of bfd_ring
 ----------------------------
+
+Sections 7 to 9 were measured on the single ring before the pair replaced it
+in the sign-off, and are kept because the plan's settings rest on them.
 
 The sign-off checks of ``bfd_ring`` (168 devices, 902 um2) were timed one by
 one with ``/usr/bin/time`` around ``signoff run signoff/bfd_sky130.toml --only
@@ -39,9 +199,9 @@ A whole ``signoff run -v signoff/bfd_sky130.toml`` with the KLU solver, which
 includes both planted faults, took 33 s of wall time and 96 s of core time.
 The whole ``.ci/run`` on a clean clone with an empty HOME, with the
 installation of the virtual environment, took 49 s of wall time and 116 s of
-core time before the count model was added. Section 5 gives the time with it.
+core time before the count model was added. Section 6 gives the time with it.
 
-2 Time step of the extracted ring
+8 Time step of the extracted ring
 ---------------------------------
 
 The time step was chosen by a study of the extracted ring at the typical
@@ -84,7 +244,7 @@ bench that reads one period a code, or Δμ from two rings in one run, must
 therefore show its setting by a half-step check of single periods on the
 extracted cell, as the trim bench's own validation asks, before it is used.
 
-3 Solver and extraction
+9 Solver and extraction
 -----------------------
 
 The cost per simulated ns is set by the resistor network of the supplies.
@@ -94,123 +254,3 @@ the same netlist with the supply resistors removed and their nodes joined was
 5.7 times faster with the sparse solver, but 4% faster in frequency, so that
 resistance is real and stays. The KLU solver gave the same factor of speed on
 the full netlist without changing any figure, so it is used for every bench.
-
-4 CI budget of the whole block
-------------------------------
-
-The budget below replaces the plan's budget of the flow. Each bench is given
-as the simulated time that it needs at the corners and samples of its rows,
-and its cost follows from a cost per simulated ns with the KLU solver. Only
-the cost of ``bfd_ring`` is measured (section 2). The other cells are
-estimated and must be timed when they are first built. ``bfd_osc`` is taken
-at 0.5 core-seconds per ns at 50 ps and the default reltol (two rings and the
-guard ring, three times the node count of one ring), and at 1.4 s at 10 ps
-with reltol = 1e-4, the setting that single periods and two-ring runs need
-(section 2; the cost ratio of 2.76 was measured on a drawn pair in the
-review). ``bfd_loop`` is taken at 0.3 s, and ``bfd_core`` at 2 s and 5.5 s.
-The spans use the measured ring B periods (6.34 ns at tt, 8.80 ns at
-ss_cold and 5.54 ns at ff_hot at code 63) and include 20 ns of start-up.
-Samples run at the typical corner only, as the sign-off runs a row with
-samples. Rows and corners are never dropped to shorten a run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 46 14 16
-
-   * - Item
-     - Simulated time and setting
-     - Core-minutes
-     - Plan's core-minutes
-   * - pytest, build, DRC, LVS, extraction and LEF of every cell
-     - none (about 15 core-seconds for bfd_ring, taken ten times for the
-       block)
-     - 3
-     - 9
-   * - ring, startup and pex on bfd_osc
-     - 3 corners of 2 x 45 ns for ring, 3 of 150 ns for startup, one
-       extracted and one drawn run of 90 ns for pex, at 50 ps
-     - 7
-     - 4
-   * - trim on bfd_osc, 3 corners
-     - 64 codes of one settling and one measured period: 814, 1,134 and
-       711 ns at tt, ss_cold and ff_hot, at 10 ps and reltol = 1e-4
-       (1.7 s per ns)
-     - 75
-     - 18
-   * - calibration, 40 samples and 3 corners
-     - 43 runs of 60 ns, the last two pointers in one transient, at 10 ps
-     - 60
-     - 20
-   * - drift, 3 corners and 10 samples
-     - 13 runs of 60 ns at 27 °C and six of 40 ns at the grid points, at
-       10 ps
-     - 91
-     - 16
-   * - full beat of the pair on one supply (rule 9 of the design review)
-     - a count of up to 500 with the phase preset, 20 + 501 x 6.34 ns =
-       3,200 ns on bfd_osc and again on bfd_core, at tt and 10 ps
-     - 368
-     - none
-   * - loop on bfd_loop, 3 corners
-     - about 400 stimulated captures at 6 ns, 2,400 ns a corner
-     - 36
-     - 8, with current
-   * - current on bfd_core, 3 corners
-     - 70 ns a corner at 50 ps
-     - 7
-     -
-   * - capture on bfd_core, tt and ff_hot
-     - a load, the arming beat and three beats at a count near 50, then the
-       disable and re-enable sequence of rule 8 with three more beats:
-       2,300 and 2,000 ns, at 10 ps
-     - 394
-     - 20
-   * - jitter on bfd_osc, tt
-     - 500 periods, 3,200 ns at 10 ps, since a single period at 50 ps
-       scatters by 3.6 ps, more than the jitter itself
-     - 75
-     - 5
-   * - Faults (drc, spec:ring_freq, spec:trim_step, spec:capture)
-     - one more run of each row at its corners
-     - 472
-     - 42
-   * - Total per kit
-     -
-     - about 1,590
-     - about 142
-
-The budget does not close. One kit would take more than three hours of wall
-time on 8 cores, and 13 hours on 2. The longest single runs are the
-full beat on bfd_core (290 core-minutes) and the capture run at tt
-(210 core-minutes), each far over the 30 minutes that the sign-off allows a
-run, so they must be split into shorter runs in any case. The capture row,
-its fault and the full-beat run, all of which simulate whole beats of the
-full block, make up three quarters of the total, and the cost of bfd_core
-(2 and 5.5 s per ns) is the weakest estimate in it. The first figures to
-settle the budget are the measured costs of bfd_osc and then of bfd_core.
-Until the budget closes it stands open in the pending list. The landings
-before bfd_core exists fit easily, since the present sign-off of bfd_ring
-takes 33 s of wall time.
-
-5 Count model
--------------
-
-The count model runs in CI twice, in its tests and in ``bfd model``, which
-prints the comparison with the reference. Both run on one core, and
-``OPENBLAS_NUM_THREADS = 1`` keeps NumPy's import from starting a thread on
-every core. The costs below were measured with ``/usr/bin/time`` on this
-machine (8 cores).
-
-================================================ ========== ===========
-Step                                             Wall (s)   Core (s)
-================================================ ========== ===========
-``bfd model`` (10^6 and 2·10^5 counts a point)   26.4       26.4
-Tests of the model (235 of the 440 tests)        20.1       20.1
-``.ci/run`` on a clean clone, whole              95.6       154.6
-================================================ ========== ===========
-
-The whole run thus rose from 116 to 155 core-seconds. The model's share, about
-47 core-seconds, lies well within the 5 core-minutes that the plan gives the
-tests, the build and the checks of every cell, and it does not grow with the
-block. Its draws are counted, not timed:
-the streams stop at a number of counts, never at a time limit.

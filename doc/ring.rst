@@ -1,6 +1,12 @@
 bfd_ring: ring oscillator with 6-bit trim bank (SKY130)
 =======================================================
 
+``bfd_ring`` was the first cell of the block. It is now the ring that
+``bfd_osc`` places twice, described in "bfd_osc: ring oscillator pair with
+filtered supplies", and is no longer signed off on its own. The measured
+results and faults of sections 6 and 7 are those of the single ring on an
+ideal supply, kept as the reference for the pair.
+
 1 Design
 --------
 

@@ -31,6 +31,7 @@ class OscDesign:
     resistor_l:    int = 4600
     decap_cut_space: int = 800          # cuts spread out to keep the extracted network small
     bar_cut_space: int = 0              # contacts of the poly bars; 0 is the rule's least
+    strap_every:   int = 3              # met2 straps on every n-th source and drain column
     column_width:  int = 2300           # vss column between the ring and the axis
     guard_margin:  int = 1500           # halves to the n-well ring's well
     guard_cut_space: int = 2000
@@ -189,18 +190,20 @@ class OscBuilder:
         # charge of every stage comes from the decoupling by the shortest path
         half.rect("met1", x_left, s["y_vdd"] - rail_half, x_right, y_bar[0] + 185)
 
-        # The decoupling meets the ring on met2 straps at every source column of
-        # the row: vss from the ring's rail between the rows to every tap, vdd
-        # from the ring's rail to every bar. Rails alone measured 12 ohm along
-        # the row, more than the reactance of the decoupling at the harmonics.
+        # The decoupling meets the ring on met2 straps at every third source
+        # column of the row, vss from the ring's rail between the rows to every
+        # tap, and at every third drain column, vdd from the ring's rail to
+        # every bar. Rails alone left 12 ohm between the ring and the
+        # decoupling, more than its reactance at the harmonics. A strap on
+        # every column saved under 1 ohm more at a third more simulation time.
         top_bar = y_bar[-1]
-        for x in ring.source_x:
+        for x in ring.source_x[::d.strap_every]:
             vwire(half, "met2", x, s["y_vss"], y_tap[-1], p.track_width)
             for y in [s["y_vss"]] + y_tap:
                 via1(half, x, y)
         vdd_x = [x for x in ring.drain_x.values()
                  if x_d0 < x < x_d0 + width and x not in ring.source_x]
-        for x in sorted(vdd_x):
+        for x in sorted(vdd_x)[::d.strap_every]:
             vwire(half, "met2", x, s["y_vdd"], top_bar, p.track_width)
             for y in [s["y_vdd"]] + y_bar:
                 via1(half, x, y)

@@ -16,8 +16,8 @@ from pathlib import Path
 ROOT      = Path(__file__).resolve().parents[2]
 SIGNOFF   = ROOT / "build" / "signoff"
 NETLIST   = SIGNOFF / "bfd_sky130" / "netlists" / "bfd_osc.spice"
-RUN       = SIGNOFF / "bfd_sky130.sim.pex" / "spec" / "pex" / "tt" / "header.spice"
-SPICEINIT = SIGNOFF / "bfd_sky130.sim.pex" / "spice" / ".spiceinit"
+RUN       = SIGNOFF / "bfd_sky130" / "spec" / "pex" / "tt" / "header.spice"
+SPICEINIT = SIGNOFF / "bfd_sky130" / "spice" / ".spiceinit"
 WORK      = Path(tempfile.gettempdir()) / "bfd_pair_cost"
 
 SUPPLY    = 1.8
@@ -115,8 +115,8 @@ def main() -> int:
     args = parser.parse_args()
     for needed in (NETLIST, RUN, SPICEINIT):
         if not needed.exists():
-            print(f"pair_cost: {needed} is missing; run signoff's pex check and "
-                  f"'signoff sim signoff/bfd_sky130.toml pex --corner tt' first",
+            print(f"pair_cost: {needed} is missing; run "
+                  f"'signoff run signoff/bfd_sky130.toml' first",
                   file=sys.stderr)
             return 1
     if WORK.exists():

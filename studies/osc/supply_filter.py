@@ -14,8 +14,8 @@ ROOT      = Path(__file__).resolve().parents[2]
 SIGNOFF   = ROOT / "build" / "signoff"
 DRAWN     = ROOT / "build" / "sky130" / "bfd_osc.spice"
 EXTRACTED = SIGNOFF / "bfd_sky130" / "netlists" / "bfd_osc.spice"
-HEADER    = SIGNOFF / "bfd_sky130.sim.pex" / "spec" / "pex" / "tt" / "header.spice"
-SPICEINIT = SIGNOFF / "bfd_sky130.sim.pex" / "spice" / ".spiceinit"
+HEADER    = SIGNOFF / "bfd_sky130" / "spec" / "pex" / "tt" / "header.spice"
+SPICEINIT = SIGNOFF / "bfd_sky130" / "spice" / ".spiceinit"
 WORK      = Path(tempfile.gettempdir()) / "bfd_supply_filter"
 
 sys.path.insert(0, str(ROOT))
@@ -74,8 +74,8 @@ print real(z) imag(z)
 def main() -> int:
     for needed in (DRAWN, EXTRACTED, HEADER, SPICEINIT):
         if not needed.exists():
-            print(f"supply_filter: {needed} is missing; build, run signoff's pex check and "
-                  f"'signoff sim signoff/bfd_sky130.toml pex --corner tt' first",
+            print(f"supply_filter: {needed} is missing; build and run "
+                  f"'signoff run signoff/bfd_sky130.toml' first",
                   file=sys.stderr)
             return 1
     design = OscDesign()
