@@ -12,7 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bfd.measure import (MeasureError, frequency_mhz, frequency_shift_pct,  # noqa: E402
-                         read_wrdata, rising_edges)
+                         read_wrdata, report, rising_edges)
 
 SCHEMATIC = Path("build/sky130/bfd_osc.spice")
 DRAWN     = "bfd_osc_drawn"
@@ -98,14 +98,7 @@ def main() -> int:
     if run.returncode != 0:
         print(f"pex_shift: ngspice exited with {run.returncode}, see pex.log", file=sys.stderr)
         return 1
-    try:
-        figures = measure(folder, supply)
-    except MeasureError as error:
-        print(f"pex_shift: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.3f}")
-    return 0
+    return report("pex_shift", lambda: measure(folder, supply))
 
 
 if __name__ == "__main__":

@@ -3,19 +3,16 @@
 # ring_freq.py -- frequency and current of bfd_osc from its waveforms
 # ---------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bfd.measure import (MeasureError, frequency_mhz, mean_value,  # noqa: E402
-                         read_wrdata, rising_edges)
+from bfd.measure import (bench_environment, frequency_mhz, mean_value,  # noqa: E402
+                         read_wrdata, report, rising_edges)
 
-WINDOW = (15e-9, 45e-9)
-FILES  = ("ring_code0.txt", "ring_code63.txt")
-
-
+WINDOW  = (15e-9, 45e-9)
+FILES   = ("ring_code0.txt", "ring_code63.txt")
 COLUMNS = ["time", "v(osc_a)", "v(osc_b)", "i(Vsup)"]
 
 
@@ -33,20 +30,7 @@ def measure(folder: Path, supply: float) -> list[tuple[str, float]]:
 
 
 def main() -> int:
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"ring_freq: no run folder or supply in the environment ({error})", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(folder, supply)
-    except MeasureError as error:
-        print(f"ring_freq: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.3f}")
-    return 0
+    return report("ring_freq", lambda: measure(*bench_environment()))
 
 
 if __name__ == "__main__":

@@ -3,13 +3,13 @@
 # startup_time.py -- settle time of the bfd_osc rings after power-up
 # ---------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bfd.measure import MeasureError, read_wrdata, settle_time  # noqa: E402
+from bfd.measure import (MeasureError, bench_environment, read_wrdata,  # noqa: E402
+                         report, settle_time)
 
 FILE  = "startup.txt"
 RINGS = ("osc_a", "osc_b")
@@ -31,21 +31,7 @@ def measure(folder: Path, supply: float) -> list[tuple[str, float]]:
 
 
 def main() -> int:
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"startup_time: no run folder or supply in the environment ({error})",
-              file=sys.stderr)
-        return 1
-    try:
-        figures = measure(folder, supply)
-    except MeasureError as error:
-        print(f"startup_time: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.3f}")
-    return 0
+    return report("startup_time", lambda: measure(*bench_environment()))
 
 
 if __name__ == "__main__":

@@ -191,3 +191,31 @@ def frequency_shift_pct(drawn_mhz: list[float], extracted_mhz: list[float]) -> f
                 raise MeasureError(f"ring {index} of the {kind} netlist has no frequency "
                                    f"({value})")
     return max(100 * abs(d - e) / d for d, e in zip(drawn_mhz, extracted_mhz))
+
+
+# ---------------------------------------------------------------------------
+# Bench scripts
+# ---------------------------------------------------------------------------
+
+def bench_environment() -> tuple[Path, float]:
+    """Run folder and supply that the sign-off gives a bench script."""
+    import os
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"no run folder or supply in the environment ({error})") from None
+    return folder, supply
+
+
+def report(script: str, figures) -> int:
+    """Print the figures that a callable gives, or its error; the exit code."""
+    import sys
+    try:
+        values = figures()
+    except MeasureError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values:
+        print(f"{name} = {value:.3f}")
+    return 0

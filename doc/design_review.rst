@@ -573,7 +573,8 @@ covers each. Steps are those of the plan's order of work (section 10).
        and a stand-in load for the logic's charge in the pulling bench.
      - Partly covered. bfd_osc is built with a poly resistor and 1,280 um2
        of MOS decoupling a ring. The drawn filter measured 18.9 ohm and
-       10.88 pF against 18.48 ohm and 10.66 pF by hand, and the extracted
+       10.88 pF, against 18.48 ohm from the poly's sheet resistance and
+       10.66 pF from the gate oxide, and the extracted
        one 36.9 ohm and 11.2 pF, with 8.8 ohm of wiring between the ring and
        its decoupling ("bfd_osc: ring oscillator pair with filtered
        supplies", section 5). The lock_range row at every corner, the

@@ -37,7 +37,8 @@ Both rings, 20 ps       2      20         3.20         159.114
 One ring, 20 ps         1      20         3.14         159.352
 ======================= ====== ========== ============ ===========
 
-A stopped ring saves nothing, as on two ``bfd_ring`` instances, where the plan
+A second run of the same script gave 1.57, 1.56, 3.02 and 3.16 core-s a ns,
+so the figures hold to about 6 %. A stopped ring saves nothing, as on two ``bfd_ring`` instances, where the plan
 measured 0.35 core-seconds a ns at 50 ps and 0.8 at 20 ps. The pair costs
 about four times as much, because of its supply network rather than its
 rings. The netlist holds 17,700 resistors against 3,334 of one ``bfd_ring``,
@@ -133,7 +134,12 @@ before the later benches fit.
 5 CI time
 ---------
 
-CI_TIME_PLACEHOLDER
+The whole ``.ci/run`` on a clean clone of commit a96b120 with an empty HOME,
+with the installation of the virtual environment, 543 tests, the model's
+comparison, the guard-ring check and the sign-off with both faults, took
+416 s of wall time and 1,621 core-seconds (27 core-minutes) on this machine
+(8 cores). One kit thus fits the 60 minutes of CI, but at this cost the two
+kits of the plan would take about an hour on 2 cores before any later bench.
 
 6 Count model
 -------------

@@ -4,14 +4,14 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import resource
 import shutil
-import subprocess
 import sys
 import tempfile
-import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from timestep import run_deck  # noqa: E402
 
 ROOT      = Path(__file__).resolve().parents[2]
 SIGNOFF   = ROOT / "build" / "signoff"
@@ -75,26 +75,8 @@ def write_deck(folder: Path, rings: int, step_ps: int) -> None:
 
 
 # ---------------------------------------------------------------------------
-# Runs
+# Measurements
 # ---------------------------------------------------------------------------
-
-def run_deck(folder: str) -> tuple[float, float]:
-    """Run one deck and return its wall and core seconds."""
-    # Each pool worker runs one ngspice at a time, so the children usage of
-    # the worker belongs to this run alone.
-    before_usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    before_clock = time.perf_counter()
-    with open(Path(folder) / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    wall = time.perf_counter() - before_clock
-    after_usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if result.returncode != 0 or not (Path(folder) / "out.txt").exists():
-        raise RuntimeError(f"ngspice failed in {folder}")
-    core = (after_usage.ru_utime - before_usage.ru_utime
-            + after_usage.ru_stime - before_usage.ru_stime)
-    return wall, core
-
 
 def frequency_mhz(path: Path, column: int) -> float:
     sys.path.insert(0, str(ROOT))
