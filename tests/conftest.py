@@ -1,10 +1,13 @@
 # ---------------------------------------------------------------------------
-# conftest.py -- the SKY130 kit, one bfd_osc build and a private PDK copy
+# conftest.py -- kit, bfd_osc build, PDK copy and bench-script runner
 # ---------------------------------------------------------------------------
 
 from __future__ import annotations
 
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -50,3 +53,23 @@ def pdk_copy(tmp_path, kit):
 
     source.root = root
     return source
+
+
+# ---------------------------------------------------------------------------
+# Bench scripts, run as the sign-off runs them
+# ---------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run_bench_script(script: Path, folder: Path | None,
+                     vdd: str | None) -> subprocess.CompletedProcess:
+    """A bench's post script with only the run folder and supply given."""
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, str(script.relative_to(ROOT))], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)

@@ -5,13 +5,12 @@
 from __future__ import annotations
 
 import math
-import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+from conftest import run_bench_script
 
 from bfd.measure import MeasureError, frequency_mhz, mean_value, read_wrdata, rising_edges
 
@@ -330,14 +329,7 @@ def test_edge_after_first_sample():
 # ---------------------------------------------------------------------------
 
 def run_post(folder: Path | None, vdd: str | None) -> subprocess.CompletedProcess:
-    environment = {key: value for key, value in os.environ.items()
-                   if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, str(POST.relative_to(ROOT))], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60)
+    return run_bench_script(POST, folder, vdd)
 
 
 def figures(stdout: str) -> list[str]:

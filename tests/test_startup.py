@@ -5,13 +5,12 @@
 from __future__ import annotations
 
 import bisect
-import os
 import subprocess
-import sys
 from pathlib import Path
 from typing import NamedTuple
 
 import pytest
+from conftest import run_bench_script
 
 from bfd.measure import MeasureError, settle_time, swing_edges
 
@@ -220,14 +219,7 @@ def test_supply_not_usable(supply):
 # ---------------------------------------------------------------------------
 
 def run_post(folder: Path | None, vdd: str | None = "1.8") -> subprocess.CompletedProcess:
-    environment = {key: value for key, value in os.environ.items()
-                   if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, str(POST.relative_to(ROOT))], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60)
+    return run_bench_script(POST, folder, vdd)
 
 
 def run_text(tmp_path: Path, text: str) -> subprocess.CompletedProcess:

@@ -10,8 +10,8 @@ from typing import Callable
 from bfd.cells.ring import RingBuilder, RingDesign
 from bfd.kits import Kit
 from bfd.layout.cell import Cell, LayoutError, Pin, Rect
-from bfd.layout.primitives import (Pitches, cut_column, cut_column_mcon, cut_row, guard_ring,
-                                   hwire, mos_strip, snap_up, tap_strip, via1, vwire)
+from bfd.layout.primitives import (Pitches, cut_column, cut_row, guard_ring, hwire, mos_strip,
+                                   snap_up, tap_strip, via1, vwire)
 
 SIDES = ("a", "b")
 
@@ -117,7 +117,7 @@ class OscBuilder:
         x_left, x_right = s["x_left"], s["x_right"]
         tap_half = p.tap_height // 2
         grow = rule("implant.enclosure")
-        reach = p.via // 2 + p.via_overlap
+        bar_half = p.cut // 2 + rule("licon.8a")   # poly and li of a bar around its licons
 
         # vertical plan of the decoupling: bar, diff, tap, diff, bar, ...
         bar_gap = 400                       # licon row on the poly bar to the diffusion
@@ -125,7 +125,7 @@ class OscBuilder:
         y_bar = [snap_up(ring_y1 + 200, self.grid)]
         y_tap = []
         rows = []                           # bottom of diffusion, side of its bar, its tap
-        for pair in range(d.decap_rows // 2):
+        for _ in range(d.decap_rows // 2):
             bottom = y_bar[-1] + bar_gap
             tap_y0 = bottom + d.decap_w + tap_gap
             y_tap.append(tap_y0 + tap_half)
@@ -147,8 +147,8 @@ class OscBuilder:
 
         # decoupling rows: gates on vdd_local, sources, drains and body on vss
         li_half = p.li_width // 2
+        to_bar = bar_gap + bar_half
         for bottom, bar, y_rail in rows:
-            to_bar = bar_gap + 165
             strip = mos_strip(half, "nmos", x_d0, bottom, d.decap_w, d.decap_l,
                               ["vss"] * (gates + 1), ["vdd_local"] * gates, "vss",
                               endcap_low=to_bar if bar == "below" else None,
@@ -167,14 +167,14 @@ class OscBuilder:
         # poly bars with their contacts, li and met1 on vdd_local
         gate_x0 = x_d0 + p.end_region
         gate_x1 = x_d0 + width - p.end_region
-        bar_x0, bar_x1 = x_left, x_right
+        bar_metal = 370
         for y in y_bar:
-            half.rect("poly", gate_x0, y - 165, gate_x1, y + 165)
+            half.rect("poly", gate_x0, y - bar_half, gate_x1, y + bar_half)
             cut_row(half, "licon", y, gate_x0 + 80, gate_x1 - 80, d.bar_cut_space)
-            half.rect("npc", gate_x0 - 20, y - 185, gate_x1 + 20, y + 185)
-            half.rect("li", gate_x0, y - 165, gate_x1, y + 165)
+            half.rect("npc", gate_x0 - 20, y - bar_half - 20, gate_x1 + 20, y + bar_half + 20)
+            half.rect("li", gate_x0, y - bar_half, gate_x1, y + bar_half)
             cut_row(half, "mcon", y, gate_x0 + 100, gate_x1 - 100, d.bar_cut_space)
-            hwire(half, "met1", bar_x0, bar_x1, y, 370)
+            hwire(half, "met1", x_left, x_right, y, bar_metal)
 
         # substrate taps between row pairs, with their vss rails
         x_c0 = s["x_vss"] - p.track_width // 2
@@ -188,7 +188,7 @@ class OscBuilder:
 
         # The lowest bar joins the ring's vdd rail over its whole length, so the
         # charge of every stage comes from the decoupling by the shortest path
-        half.rect("met1", x_left, s["y_vdd"] - rail_half, x_right, y_bar[0] + 185)
+        half.rect("met1", x_left, s["y_vdd"] - rail_half, x_right, y_bar[0] + bar_metal // 2)
 
         # The decoupling meets the ring on met2 straps at every third source
         # column of the row, vss from the ring's rail between the rows to every
@@ -211,9 +211,6 @@ class OscBuilder:
         for y in y_bar:
             via1(half, s["x_vdd"], y)
 
-        # vss column: ring rails and decoupling taps to the strap at the top
-        for y in (s["y_vss_bottom"], s["y_vss"]):
-            hwire(half, "met1", x_right - 200, x_c1 - 100, y, s["rail_width"])
         # Poly resistor above the top bar, current upwards: the lower terminal
         # sits on the top bar, the upper one takes the strap from the vdd pin
         terminal = 1200
@@ -235,18 +232,18 @@ class OscBuilder:
                 cut_row(half, "mcon", cy + 85, r_x0 + 100, r_x1 - 100)
             half.rect("met1", r_x0, y0, r_x1, y0 + terminal)
         half.resistor("poly", "vdd", "vdd_local", d.resistor_w, d.resistor_l)
-        half.rect("met1", r_x0, top_bar - 185, r_x0 + terminal, pad_y0)
+        half.rect("met1", r_x0, top_bar - bar_metal // 2, r_x0 + terminal, pad_y0)
         self.resistor_inner = (r_x1, body_y1 + terminal // 2)
-        r_y1 = pad_y1
 
-        y_column_top = r_y1 + 1000
+        # vss column: ring rails and decoupling taps to the bridge at the top
+        for y in (s["y_vss_bottom"], s["y_vss"]):
+            hwire(half, "met1", x_right - 200, x_c1 - 100, y, s["rail_width"])
+        y_column_top = pad_y1 + 1000
         half.rect("met2", x_c0, s["y_vss_bottom"] - rail_half, x_c1, y_column_top)
         for y in [s["y_vss_bottom"], s["y_vss"]] + y_tap:
             for x in range(x_c0 + 400, x_c1 - 400, 400):
                 half.rect("via", x, y - 75, x + 150, y + 75)
         self.column = (x_c0, x_c1, y_column_top)
-
-        self.half_x1 = x_c1
         return half
 
     # -----------------------------------------------------------------------

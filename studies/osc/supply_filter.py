@@ -91,7 +91,7 @@ def main() -> int:
     hand_c = oxide * gates_um2 / 1e3                               # pF
     hand_r = SHEET_POLY * design.resistor_l / design.resistor_w
 
-    print(f"Supply filter of one ring of bfd_osc at tt, 1.8 V, both rings stopped")
+    print("Supply filter of one ring of bfd_osc at tt, 1.8 V, both rings stopped")
     print(f"Hand values: {rows} rows, {gates_um2:.1f} um2 of gate, Cox {oxide:.2f} fF/um2, "
           f"C = {hand_c:.2f} pF (oxide only), R = {hand_r:.2f} ohm (body only)")
     print(f"{'netlist':<11}{'C at 1 MHz (pF)':>17}{'Re Z at 1 MHz':>15}"
