@@ -12,7 +12,7 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all build views test pending model guard check clean
+.PHONY: all build views reduced test pending model guard check clean
 
 all: build
 
@@ -37,6 +37,19 @@ views: build
 	cp build/sky130/bfd_osc.spice build/sky130/bfd_osc.lef views/sky130/
 
 # ---------------------------------------------------------------------------
+# Reduced netlist of bfd_osc, from Magic's extraction of the built GDS
+# ---------------------------------------------------------------------------
+
+# The configuration names the reduced netlist, which signoff extract would
+# ask for, so Magic's netlist is taken through a copy without that key.
+# A planted layout fault remakes only this step, never the GDS.
+reduced:
+	mkdir -p build/sky130
+	sed '/^extracted /d' signoff/bfd_sky130.toml > build/sky130/extract.toml
+	$(SIGNOFF) extract build/sky130/extract.toml bfd_osc
+	python3 -m bfd.pex.reduce build/extracted/bfd_osc.spice build/sky130/bfd_osc.reduced.spice
+
+# ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
 
@@ -54,7 +67,7 @@ model: $(BIN)/bfd
 guard: build
 	$(BIN)/python -m bfd.checks.guard_ring build/sky130/bfd_osc.gds bfd_osc
 
-check: test build pending model guard
+check: test build reduced pending model guard
 	for kit in $(KITS); do $(SIGNOFF) run -v signoff/bfd_$$kit.toml || exit 1; done
 
 clean:

@@ -48,8 +48,13 @@ extract`` and simulated for 40 ns at 50 ps beside two others, show the share.
 Without the met2 straps between ring and decoupling the pair cost 1.04 core-s
 a ns against 1.39 for the layout as built, and straps at every column cost
 1.82. In an earlier drawing with spread contacts on the poly bars, halving the
-decoupling rows cut the cost from 0.87 to 0.61. Cutting this cost at the same
-figures is the next step of the plan (step 3a).
+decoupling rows cut the cost from 0.87 to 0.61.
+
+The benches now simulate the reduced netlist of "Reduced netlist of bfd_osc"
+(section 1), which keeps 5,421 of the 17,700 resistors. With one ring running
+at 20 ps it cost 1.06 to 1.22 core-s a ns at the three corners against 2.53
+to 2.74 for Magic's netlist in the same runs (that document, section 2), 2.25
+to 2.43 times less, and the plan's 2.5 is not yet reached.
 
 3 Benches of bfd_osc
 --------------------
@@ -64,18 +69,23 @@ stage-short fault runs the ring bench once more at every corner.
 ========== =========== =========== =========== ==================
 Bench      tt (core s) ss_cold     ff_hot      Three corners
 ========== =========== =========== =========== ==================
-ring       115.7       108.3       125.7       349.7
-startup    203.3       194.7       226.6       624.6
-pex        103.6       91.3        97.2        292.1
+ring       59.7        58.7        62.7        181.1
+startup    103.3       84.0        103.2       290.5
+pex        52.8        46.4        46.8        146.0
 ========== =========== =========== =========== ==================
 
-With the stage-short fault the three benches take about 1,300 core-seconds,
-22 core-minutes a kit, against the 5 core-minutes that the plan allots to
-ring, startup and pex together. Each of the three stands open as
-plan:budget:ring, plan:budget:startup and plan:budget:pex. No corner, code or
-period was dropped to shorten them. A whole ``signoff run -v
-signoff/bfd_sky130.toml`` with both faults took 318 s of wall time and
-1,496 core-seconds (25 core-minutes). Section 5 gives the time of the whole
+The figures above were measured on the reduced netlist. On Magic's netlist
+the same benches had cost 349.7, 624.6 and 292.1 core-seconds for three
+corners (ring 108.3 to 125.7, startup 194.7 to 226.6 and pex 91.3 to 103.6
+a corner). The pex bench simulates the drawn pair as well, which the
+reduction does not touch. With the stage-short fault the three benches now
+take about 800 core-seconds, 13 core-minutes a kit, against the 5
+core-minutes that the plan allots to ring, startup and pex together. Each of
+the three stays open as plan:budget:ring, plan:budget:startup and
+plan:budget:pex. No corner, code or period was dropped to shorten them. A
+whole ``signoff run -v signoff/bfd_sky130.toml`` with both faults took 168 s
+of wall time and 774 core-seconds (13 core-minutes), against 318 s and 1,496
+core-seconds on Magic's netlist. Section 5 gives the time of the whole
 ``.ci/run``.
 
 4 Budget of the whole block
@@ -97,7 +107,7 @@ measured so far. Items without a cell or bench are not built yet.
        (section 6)
    * - ring, startup, pex
      - 5
-     - 22 with the stage-short fault (section 3), open
+     - 13 with the stage-short fault (section 3), open
    * - trim, three corners and its fault
      - 15
      - not built
@@ -126,10 +136,12 @@ measured so far. Items without a cell or bench are not built yet.
      - 150
      -
 
-At 1.62 core-seconds a ns the plan's benches would cost about 4.6 times its
-assumption of a netlist 2.5 times cheaper than the two-ring probe, so the cut
-of step 3a must reach about 0.3 core-seconds a ns at 50 ps and 0.7 at 20 ps
-before the later benches fit.
+At 1.62 core-seconds a ns the plan's benches would have cost about 4.6 times
+its assumption of a netlist 2.5 times cheaper than the two-ring probe. The
+reduced netlist costs about 1.1 core-seconds a ns at 20 ps, about 3.4 times
+the 0.32 that the allotments assume (2.5 times below the 0.8 of the two-ring
+probe), so the later benches must be priced on it and cut further where they
+overrun.
 
 5 CI time
 ---------

@@ -110,8 +110,10 @@ decoupling's series resistance.
 ---------------
 
 The filter was measured with ``python3 studies/osc/supply_filter.py`` on
-the drawn netlist and on the netlist of the sign-off's pex check, at the
-typical corner with both rings stopped. An AC source at the vdd pin sees both
+the drawn netlist and on Magic's netlist with resistance and capacitance
+(then the netlist of the sign-off's pex check, now written by ``make
+reduced`` beside the reduced one), at the typical corner with both rings
+stopped. An AC source at the vdd pin sees both
 filters in parallel, so the table gives twice the measured impedance.
 
 =========== ================= =============== =============== ==============

@@ -15,7 +15,7 @@ from timestep import run_deck  # noqa: E402
 
 ROOT      = Path(__file__).resolve().parents[2]
 SIGNOFF   = ROOT / "build" / "signoff"
-NETLIST   = SIGNOFF / "bfd_sky130" / "netlists" / "bfd_osc.spice"
+NETLIST   = ROOT / "build" / "extracted" / "bfd_osc.spice"
 RUN       = SIGNOFF / "bfd_sky130" / "spec" / "pex" / "tt" / "header.spice"
 SPICEINIT = SIGNOFF / "bfd_sky130" / "spice" / ".spiceinit"
 WORK      = Path(tempfile.gettempdir()) / "bfd_pair_cost"
@@ -98,7 +98,7 @@ def main() -> int:
     for needed in (NETLIST, RUN, SPICEINIT):
         if not needed.exists():
             print(f"pair_cost: {needed} is missing; run "
-                  f"'signoff run signoff/bfd_sky130.toml' first",
+                  f"'make reduced' and 'signoff run signoff/bfd_sky130.toml' first",
                   file=sys.stderr)
             return 1
     if WORK.exists():

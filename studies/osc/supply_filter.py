@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT      = Path(__file__).resolve().parents[2]
 SIGNOFF   = ROOT / "build" / "signoff"
 DRAWN     = ROOT / "build" / "sky130" / "bfd_osc.spice"
-EXTRACTED = SIGNOFF / "bfd_sky130" / "netlists" / "bfd_osc.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "bfd_osc.spice"
 HEADER    = SIGNOFF / "bfd_sky130" / "spec" / "pex" / "tt" / "header.spice"
 SPICEINIT = SIGNOFF / "bfd_sky130" / "spice" / ".spiceinit"
 WORK      = Path(tempfile.gettempdir()) / "bfd_supply_filter"
@@ -75,7 +75,7 @@ def main() -> int:
     for needed in (DRAWN, EXTRACTED, HEADER, SPICEINIT):
         if not needed.exists():
             print(f"supply_filter: {needed} is missing; build and run "
-                  f"'signoff run signoff/bfd_sky130.toml' first",
+                  f"'make reduced' and 'signoff run signoff/bfd_sky130.toml' first",
                   file=sys.stderr)
             return 1
     design = OscDesign()

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT    = Path(__file__).resolve().parents[2]
-NETLIST = ROOT / "build" / "signoff" / "bfd_sky130" / "netlists" / "bfd_osc.spice"
+NETLIST = ROOT / "build" / "extracted" / "bfd_osc.spice"
 
 # Ends of a path that are groups of terminals are joined by a conductance
 # far above any of the network's, which stands for a short

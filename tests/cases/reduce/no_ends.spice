@@ -1,0 +1,4 @@
+* no_ends -- a netlist cut short
+.subckt broken a b
+X1 a b b b sky130_fd_pr__nfet_01v8 w=1 l=0.15
+R1 a b 10

@@ -16,7 +16,8 @@ The other cells of the block and the SG13G2 port are listed as open rows in
 | Command | Effect |
 |---|---|
 | `make` | Creates the virtual environment in `.venv` on first use and builds the default specification (`specs/sky130.toml`) into `build/sky130/` |
-| `make check` | Runs the tests, builds every layout and netlist from source, prints `signoff/pending`, prints the model's comparison with the reference, runs the project's guard-ring check on the built `bfd_osc` and runs `signoff run` for each kit that has a configuration |
+| `make reduced` | Extracts the built `bfd_osc` with Magic through `signoff extract` and writes the reduced netlist that the benches simulate (`build/sky130/bfd_osc.reduced.spice`) |
+| `make check` | Runs the tests, builds every layout and netlist from source, writes the reduced netlist, prints `signoff/pending`, prints the model's comparison with the reference, runs the project's guard-ring check on the built `bfd_osc` and runs `signoff run` for each kit that has a configuration |
 | `bfd model` | Prints the count model beside the published figures of the reference paper; with `--delta-mu` and `--sigma`, the count statistics of one operating point |
 
 `.ci/run` installs what it uses and calls `make check` on a clean clone.
@@ -35,7 +36,7 @@ not signed off.
 
 | Folder | Contents |
 |---|---|
-| `bfd/` | The generator: specification loader, kits, layout primitives, cells, view writers, bench measurements, the count model and the project's own checks |
+| `bfd/` | The generator: specification loader, kits, layout primitives, cells, view writers, the netlist reduction, bench measurements, the count model and the project's own checks |
 | `specs/` | Specification of each kit |
 | `benches/` | ngspice decks and their measurement scripts, run by `signoff` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
