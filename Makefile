@@ -42,7 +42,6 @@ views: build
 
 # The configuration names the reduced netlist, which signoff extract would
 # ask for, so Magic's netlist is taken through a copy without that key.
-# A planted layout fault remakes only this step, never the GDS.
 reduced:
 	mkdir -p build/sky130
 	sed '/^extracted /d' signoff/bfd_sky130.toml > build/sky130/extract.toml

@@ -188,39 +188,8 @@ class Network:
 # Reduction steps
 # ---------------------------------------------------------------------------
 
-def leverages(network: Network, group: list[str]) -> dict[frozenset, float]:
-    """Conductance times effective resistance of every edge of one group."""
-    index = {node: place for place, node in enumerate(group)}
-    size = len(group)
-    laplacian = np.zeros((size, size))
-    keys = [key for key in network.edges if next(iter(key)) in index]
-    for key in keys:
-        first, second = (index[node] for node in key)
-        conductance = network.edges[key]
-        laplacian[first, first] += conductance
-        laplacian[second, second] += conductance
-        laplacian[first, second] -= conductance
-        laplacian[second, first] -= conductance
-
-    # Ground the node with the largest conductance, invert the rest
-    ground = int(np.argmax(np.diag(laplacian)))
-    keep = [place for place in range(size) if place != ground]
-    impedance = np.zeros((size, size))
-    impedance[np.ix_(keep, keep)] = np.linalg.inv(laplacian[np.ix_(keep, keep)])
-
-    result = {}
-    for key in keys:
-        first, second = (index[node] for node in key)
-        resistance = (impedance[first, first] + impedance[second, second]
-                      - 2 * impedance[first, second])
-        result[key] = min(1.0, max(0.0, network.edges[key] * resistance))
-    return result
-
-
-def kept_resistances(network: Network, group: list[str], kept: set[str],
-                     ground: str) -> tuple[list[str], np.ndarray]:
-    """Effective resistance between every two kept nodes of one group."""
-    nodes = [node for node in group if node in network.neighbours and network.neighbours[node]]
+def impedances(network: Network, nodes: list[str], ground: str) -> np.ndarray:
+    """Inverse of the Laplacian of nodes with ground held at zero."""
     index = {node: place for place, node in enumerate(nodes)}
     size = len(nodes)
     laplacian = np.zeros((size, size))
@@ -236,8 +205,36 @@ def kept_resistances(network: Network, group: list[str], kept: set[str],
     others = [place for place in range(size) if place != index[ground]]
     impedance = np.zeros((size, size))
     impedance[np.ix_(others, others)] = np.linalg.inv(laplacian[np.ix_(others, others)])
+    return impedance
+
+
+def node_conductance(network: Network, node: str) -> float:
+    return sum(network.edges[frozenset((node, other))] for other in network.neighbours[node])
+
+
+def leverages(network: Network, group: list[str]) -> dict[frozenset, float]:
+    """Conductance times effective resistance of every edge of one group."""
+    ground = max(group, key=lambda node: (node_conductance(network, node), node))
+    impedance = impedances(network, group, ground)
+    index = {node: place for place, node in enumerate(group)}
+    result = {}
+    for key, conductance in network.edges.items():
+        first, second = sorted(key)
+        if first not in index:
+            continue
+        i, j = index[first], index[second]
+        resistance = impedance[i, i] + impedance[j, j] - 2 * impedance[i, j]
+        result[key] = min(1.0, max(0.0, conductance * resistance))
+    return result
+
+
+def kept_resistances(network: Network, group: list[str], kept: set[str],
+                     ground: str) -> tuple[list[str], np.ndarray]:
+    """Effective resistance between every two kept nodes of one group."""
+    nodes = [node for node in group if network.neighbours.get(node)]
+    impedance = impedances(network, nodes, ground)
     names = sorted(node for node in nodes if node in kept)
-    places = [index[node] for node in names]
+    places = [nodes.index(node) for node in names]
     block = impedance[np.ix_(places, places)]
     diagonal = np.diag(block)
     return names, diagonal[:, None] + diagonal[None, :] - 2 * block
@@ -250,8 +247,7 @@ def resistance_change(before: Network, after: Network, kept: set[str]) -> float:
         anchors = [node for node in group if node in kept]
         if len(anchors) < 2:
             continue
-        ground = max(anchors, key=lambda node: (sum(before.edges[frozenset((node, other))]
-                                                    for other in before.neighbours[node]), node))
+        ground = max(anchors, key=lambda node: (node_conductance(before, node), node))
         names, original = kept_resistances(before, group, kept, ground)
         names_after, reduced = kept_resistances(after, group, kept, ground)
         if names != names_after:
