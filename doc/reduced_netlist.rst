@@ -75,14 +75,14 @@ cheaper than "rc" at 20 ps, slightly short of the 2.5 that the plan assumes.
 Probes at tt with both rings running for 40 ns at 20 ps, four runs at a time
 (scripts outside the repository), gave the costs below against 2.53 to 2.87
 core-s a ns for "rc" in the same runs. The drop limit of 0.01 was chosen from
-them.
+them, and a second pass at that limit, as built, drops 400 more segments.
 
 ======================================================== ========= ===========
 Variant                                                   Core s/ns f_A change
 ======================================================== ========= ===========
 Leverage limit 0.001, three passes                        1.75      -0.005 %
 Leverage limit 0.003, three passes                        1.45      -0.019 %
-Leverage limit 0.01, two passes (as built)                1.01      -0.046 %
+Leverage limit 0.01, one pass                             1.01      -0.046 %
 Segments of 10 kohm and more dropped, spanning tree kept  1.26      -0.04 %
 Segments of 1 kohm and more dropped, spanning tree kept   0.75      -0.8 %
 ======================================================== ========= ===========
