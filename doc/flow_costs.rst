@@ -146,12 +146,13 @@ overrun.
 5 CI time
 ---------
 
-The whole ``.ci/run`` on a clean clone of commit a96b120 with an empty HOME,
-with the installation of the virtual environment, 543 tests, the model's
-comparison, the guard-ring check and the sign-off with both faults, took
-416 s of wall time and 1,621 core-seconds (27 core-minutes) on this machine
-(8 cores). One kit thus fits the 60 minutes of CI, but at this cost the two
-kits of the plan would take about an hour on 2 cores before any later bench.
+The whole ``.ci/run`` on a clean clone of commit 9d2a13d with an empty HOME,
+with the installation of the virtual environment, 558 tests, the extraction
+and reduction of ``bfd_osc``, the model's comparison, the guard-ring check and
+the sign-off with both faults, took 243 s of wall time and 825 core-seconds
+(14 core-minutes) on this machine (8 cores). On Magic's netlist the same run
+had taken 416 s and 1,621 core-seconds (commit a96b120). Both kits at this
+cost would take about 14 minutes on 2 cores before any later bench.
 
 6 Count model
 -------------
