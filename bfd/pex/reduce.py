@@ -36,7 +36,6 @@ class Netlist:
     device_nodes: set[str]
     resistors:  list[tuple[str, str, float]]
     capacitors: list[tuple[str, str, float]]
-    title:      str = ""
 
 
 def spice_value(text: str, where: str) -> float:
@@ -79,7 +78,6 @@ def read_netlist(path: str | Path) -> Netlist:
 def read_netlist_text(text: str, path: str) -> Netlist:
     lines = text.splitlines()
 
-    title = ""
     name = None
     ports: list[str] = []
     devices: list[str] = []
@@ -95,8 +93,6 @@ def read_netlist_text(text: str, path: str) -> Netlist:
             continue
         head = fields[0].lower()
         if head.startswith("*"):
-            if number == 1:
-                title = line
             continue
         if ended:
             raise ReduceError(f"{where}: text after .ends")
@@ -132,7 +128,7 @@ def read_netlist_text(text: str, path: str) -> Netlist:
         raise ReduceError(f"{path}: no .ends")
     if not devices:
         raise ReduceError(f"{path}: no devices")
-    return Netlist(name, ports, devices, nodes, resistors, capacitors, title)
+    return Netlist(name, ports, devices, nodes, resistors, capacitors)
 
 
 # ---------------------------------------------------------------------------
@@ -295,10 +291,6 @@ def eliminate(network: Network, kept: set[str], max_fill: int) -> int:
             eliminated += 1
             changed = True
     return eliminated
-
-
-def net_of(node: str) -> str:
-    return node.split("__", 1)[0]
 
 
 # ---------------------------------------------------------------------------

@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "studies" / "flow_costs"))
+from pair_cost import header_lines  # noqa: E402
 from timestep import run_deck  # noqa: E402
 
 from bfd.measure import read_wrdata, rising_edges  # noqa: E402
@@ -36,15 +37,6 @@ PARALLEL  = 6
 # Decks
 # ---------------------------------------------------------------------------
 
-def header_lines(corner: str) -> list[str]:
-    """Models, options and temperature of the sign-off run, up to .param vdd."""
-    lines = (SIGNOFF / "spec" / "pex" / corner / "header.spice").read_text().splitlines()
-    for index, line in enumerate(lines):
-        if line.strip().lower().startswith(".param vdd"):
-            return lines[:index + 1]
-    raise RuntimeError(f"{corner}: no .param vdd line in the sign-off header")
-
-
 def write_deck(folder: Path, corner: str, netlist: Path, ring: str) -> None:
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
@@ -53,7 +45,7 @@ def write_deck(folder: Path, corner: str, netlist: Path, ring: str) -> None:
     code_a = bits if ring == "a" else ["0"] * 6
     code_b = bits if ring == "b" else ["0"] * 6
     enable_a, enable_b = ("enable", "0") if ring == "a" else ("0", "enable")
-    deck = header_lines(corner) + [
+    deck = header_lines(SIGNOFF / "spec" / "pex" / corner / "header.spice") + [
         f".include {netlist}",
         "Vsup   supply  0       {vdd}",
         "Vhigh  high    0       {vdd}",
