@@ -12,7 +12,8 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all build views reduced test pending model guard check clean
+.PHONY: all build views reduced test pending model guard check clean \
+        trim-short trim-sweep trim-timestep
 
 all: build
 
@@ -47,6 +48,26 @@ reduced:
 	sed '/^extracted /d' signoff/bfd_sky130.toml > build/sky130/extract.toml
 	$(SIGNOFF) extract build/sky130/extract.toml bfd_osc
 	python3 -m bfd.pex.reduce build/extracted/bfd_osc.spice build/sky130/bfd_osc.reduced.spice
+
+# ---------------------------------------------------------------------------
+# Long forms of the trim bench, outside CI, at tt
+# ---------------------------------------------------------------------------
+
+# Both long forms read the header, netlist and readings of the short form
+# that signoff sim leaves in its run folder.
+TRIM_SHORT := build/signoff/bfd_sky130.sim.trim/spec/trim/tt
+
+trim-short: build reduced
+	$(SIGNOFF) sim signoff/bfd_sky130.toml trim --corner tt
+
+trim-sweep: trim-short
+	rm -rf build/trim/sweep
+	python3 benches/trim_long.py sweep $(TRIM_SHORT) build/trim/sweep doc/runs/trim_sweep.txt
+
+trim-timestep: trim-short
+	rm -rf build/trim/timestep
+	python3 benches/trim_long.py timestep $(TRIM_SHORT) build/trim/timestep \
+	    doc/runs/trim_timestep.txt
 
 # ---------------------------------------------------------------------------
 # Checks

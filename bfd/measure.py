@@ -67,9 +67,42 @@ def covers(times: list[float], start: float, stop: float) -> None:
                            f"not the window {start:.4g} to {stop:.4g} s")
 
 
+def cubic_crossing(times: list[float], values: list[float], k: int, level: float) -> float:
+    """Time at which the cubic through the four samples around k - 1 and k
+    crosses level, found between samples k - 1 and k."""
+    # The samples k - 1 and k bracket the level, and the cubic passes through
+    # both, so bisection on the bracket always converges
+    if len(times) < 4:
+        raise MeasureError(f"{len(times)} samples, fewer than the four of a cubic crossing")
+    first = min(max(k - 2, 0), len(times) - 4)
+    points = list(zip(times[first:first + 4], values[first:first + 4]))
+
+    def cubic(t: float) -> float:
+        total = 0.0
+        for i, (ti, vi) in enumerate(points):
+            weight = vi
+            for j, (tj, _) in enumerate(points):
+                if j != i:
+                    weight *= (t - tj) / (ti - tj)
+            total += weight
+        return total - level
+
+    low, high = times[k - 1], times[k]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if cubic(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def rising_edges(times: list[float], values: list[float], supply: float,
-                 start: float, stop: float) -> list[float]:
-    """Mid-supply times of full-swing rising edges inside start to stop."""
+                 start: float, stop: float, cubic: bool = False) -> list[float]:
+    """Mid-supply times of full-swing rising edges inside start to stop.
+
+    Crossings are interpolated linearly between samples, or on the cubic
+    through four samples where cubic is set."""
     if not math.isfinite(supply) or supply <= 0:
         raise MeasureError(f"supply {supply} V is not positive and finite")
     covers(times, start, stop)
@@ -82,7 +115,10 @@ def rising_edges(times: list[float], values: list[float], supply: float,
         if v1 <= low:
             armed, crossing = True, None
         if armed and v0 < middle <= v1:
-            crossing = times[k - 1] + (middle - v0) * (times[k] - times[k - 1]) / (v1 - v0)
+            if cubic:
+                crossing = cubic_crossing(times, values, k, middle)
+            else:
+                crossing = times[k - 1] + (middle - v0) * (times[k] - times[k - 1]) / (v1 - v0)
         if armed and crossing is not None and v1 >= high:
             if start <= crossing <= stop:
                 edges.append(crossing)
