@@ -20,12 +20,13 @@ from bfd.trim import (ALL_CODES, BITS, SHORT_CODES, RingStalled, bit_points,  # 
 RINGS        = ("a", "b")
 STEP         = "10p"          # maximum time step of the readings
 PILOT_STEP   = "50p"
-PILOT_STOP   = 30e-9          # s
-ENABLE_AT    = 1e-9           # s
+PILOT_STOP   = 40e-9          # s
 RISE         = 50e-12         # s, code bit edges
 SETTLE       = 0.75           # periods from a code change to the first edge read
-STEP_BOUND   = 0.0015         # largest step a code that the dwell allows for
-SPARE        = 0.1e-9         # s, after the last edge of a window
+SETTLE_LEAST = 4.3e-9         # s, the same at the least
+STEP_BOUND   = 0.002          # largest step a code that the dwell allows for
+SPARE        = 0.05           # periods after the last edge of a window
+SPARE_LEAST  = 0.1e-9         # s, the same at the least
 RESIDUAL     = 0.25           # of the least step
 READINGS     = "trim_readings.json"
 
@@ -109,9 +110,13 @@ def finish(process: subprocess.Popen, folder: Path, name: str) -> None:
         raise MeasureError(f"ngspice exited with {process.returncode}, see {folder / name}.log")
 
 
-def edges_of(path: Path, vectors: list[str], vector: str, supply: float) -> list[float]:
+def edges_of(path: Path, vectors: list[str], vector: str, supply: float,
+             until: float | None = None) -> list[float]:
     rows = read_wrdata(path, ["time"] + vectors)
     times = [row[0] for row in rows]
+    if until is not None and times[-1] < until:
+        raise MeasureError(f"{path.name}: record ends at {1e9 * times[-1]:.3f} ns, before the "
+                           f"end of the code schedule at {1e9 * until:.3f} ns")
     column = 1 + vectors.index(vector)
     return rising_edges(times, [row[column] for row in rows], supply, 0.0, times[-1],
                         cubic=True)
@@ -125,15 +130,16 @@ def pilot(folder: Path, header: str, netlist: str,
     firsts, periods, stalled = [], [], {}
     for ring in RINGS:
         edges = edges_of(folder / "pilot.txt", ["v(osc_a)", "v(osc_b)"], f"v(osc_{ring})",
-                         supply)
+                         supply, PILOT_STOP)
         if not edges:
             stalled[ring] = "no rising edge in the pilot run, the ring did not start"
             continue
         if len(edges) < 3:
             raise MeasureError(f"ring {ring.upper()}: {len(edges)} rising edges in the "
                                f"{1e9 * PILOT_STOP:g} ns pilot run, too few for its period")
+        # The last period is the one least disturbed by the start-up droop
         firsts.append(edges[0])
-        periods.append((edges[-1] - edges[1]) / (len(edges) - 2))
+        periods.append(edges[-1] - edges[-2])
     if stalled:
         return 0.0, 0.0, stalled
     return max(firsts), max(periods), stalled
@@ -145,7 +151,8 @@ def read_waveforms(folder: Path, rings, windows, settle: float,
     readings, stalled = {}, {}
     for ring in rings:
         vector = f"v(osc_{ring})"
-        edges = edges_of(folder / ring / f"trim_{ring}.txt", [vector], vector, supply)
+        edges = edges_of(folder / ring / f"trim_{ring}.txt", [vector], vector, supply,
+                         windows[-1].stop)
         try:
             readings[ring] = window_periods(edges, windows, settle)
         except RingStalled as error:
@@ -153,10 +160,20 @@ def read_waveforms(folder: Path, rings, windows, settle: float,
     return readings, stalled
 
 
+def settle_time(period: float) -> float:
+    """Wait from a code change to the first edge read.
+
+    The code lines draw their charge from the ring's filtered supply, which
+    recovers in about 4 ns whatever the period, hence the floor."""
+    return max(SETTLE * period, SETTLE_LEAST)
+
+
 def plan(codes, first_edge: float, period: float):
     """Windows from one period after the rings start, each long enough for
     the settling time and two periods at the largest step allowed for."""
-    dwells = [SETTLE * period + 2 * period * (1 + code * STEP_BOUND) + SPARE for code in codes]
+    spare = max(SPARE * period, SPARE_LEAST)
+    dwells = [settle_time(period) + 2 * period * (1 + code * STEP_BOUND) + spare
+              for code in codes]
     return schedule(list(codes), first_edge + period, dwells)
 
 
@@ -174,7 +191,8 @@ def read_rings(folder: Path, header: str, netlist: str, supply: float, codes, st
                for ring in rings}
     for ring, process in running.items():
         finish(process, folder / ring, "trim")
-    readings, stalled = read_waveforms(folder, rings, windows, SETTLE * period, supply)
+    readings, stalled = read_waveforms(folder, rings, windows, settle_time(period),
+                                       supply)
     plan_facts = {"first_edge_s": first_edge, "pilot_period_s": period, "step": step,
                   "windows": [[w.code, w.start, w.stop] for w in windows], "stalled": stalled}
     return readings, plan_facts

@@ -13,7 +13,7 @@ from bfd.measure import MeasureError
 
 BITS        = 6
 CODES       = 2 ** BITS
-SHORT_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63)
+SHORT_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 40, 48, 56, 63)
 ALL_CODES   = tuple(range(CODES))
 STEP_ROW    = "trim_step"
 

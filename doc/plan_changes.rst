@@ -83,3 +83,31 @@ The changes are listed below.
        bench and the pair benches.
      - The study of the five cases of the second review ("Design review",
        section 2).
+   * - C10
+     - The trim bench reads its periods at a 10 ps maximum time step, with
+       every crossing interpolated on the cubic through the four samples
+       around it, where the plan's third revision gives 20 ps. Its
+       time-step check runs the short form at 5 ps.
+     - "Trim bench of bfd_osc", section 4. At 20 ps a single period of the
+       reduced pair scatters by 0.0005 to 0.0007 % (standard deviation, at
+       ff_hot), and the short form at 20 ps differed from the one at 10 ps by
+       up to 0.0041 % in a step at ff_hot, twice a tenth of the least step.
+       At 10 ps the scatter is 0.0001 %. The bench costs about twice as much.
+   * - C11
+     - The period of a code is modelled as code 0 plus the sum S of its bit
+       weights less a compression κ·S²/T0 common to the bank, with κ fitted
+       to the five composite codes. The gate is the plan's: every composite
+       within a quarter of the least step of the model, or the bench fails.
+     - "Trim bench of bfd_osc", sections 2 and 3. With a plain sum the
+       extracted rings miss at code 63 by −0.004 to −0.010 % at every
+       corner, growing with S, in both rings, at 10 and at 20 ps, so the
+       plan's model failed the bench on a sound design. With κ the largest
+       residual is 0.0011 %.
+   * - C12
+     - A reading starts at least 0.75 of a code-0 period after the code
+       change, and a pilot run of 30 ns at 50 ps gives that period and the
+       start of the rings before the code schedule is written.
+     - "Trim bench of bfd_osc", section 4. The code lines draw their charge
+       from the ring's filtered supply, and with 31 lines rising the first
+       period is off by 0.0024 % when it starts 2.3 ns after the change and by
+       under 0.0005 % from 3 ns at tt.

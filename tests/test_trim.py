@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from bfd.cells.ring import bank_assignment
 from bfd.measure import MeasureError, rising_edges
 from bfd.trim import (ALL_CODES, SHORT_CODES, RingStalled, SuperpositionError, Window,
                       bit_points, bit_weights, check_superposition, composed_period,
@@ -26,7 +27,7 @@ UNIT     = 0.0004                   # relative weight of bit 0
 RAMP     = 200e-12                  # s, rise of the synthetic ring output
 SAMPLE   = 40e-12                   # s, samples on a synthetic rise
 SETTLE   = 0.75 * PERIOD
-DWELL    = 2.8 * PERIOD
+DWELL    = 3.0 * PERIOD
 
 
 def load_bench():
@@ -248,7 +249,7 @@ def test_residuals_of_composite_codes():
     # there stays whole in its residual
     periods = binary_periods(unit_weights(), SHORT_CODES, extra={3: 2e-5})
     residuals = residuals_pct(periods)
-    assert sorted(residuals) == [3, 7, 15, 31, 63]
+    assert sorted(residuals) == [3, 7, 15, 31, 40, 48, 56, 63]
     assert residuals[3] == pytest.approx(100 * 2e-5 / (1 + 3 * UNIT), rel=1e-3)
     assert residuals[31] == pytest.approx(0.0, abs=1e-5)
 
@@ -302,11 +303,62 @@ def test_superposition_just_inside_and_just_past_a_quarter_step(residual, fails)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the fitted compression absorbs an error "
-                                       "at code 63 alone up to about 0.02 %")
+                                       "confined to code 63 up to about 0.011 %")
 def test_superposition_catches_an_error_at_code_63_alone():
     periods = binary_periods(unit_weights(), SHORT_CODES, extra={63: 1e-4})
     with pytest.raises(SuperpositionError):
         check_superposition({"A": residuals_pct(periods)}, LIMIT)
+
+
+# ---------------------------------------------------------------------------
+# Node model of the bank: faults that a free compression could hide
+# ---------------------------------------------------------------------------
+
+GRID = bank_assignment(14, 5, 6)
+
+
+def node_periods(codes, node: int | None = None, knee: float = 0.0, kappa: float = -0.234,
+                 extra: dict[int, float] | None = None) -> dict[int, float]:
+    """Periods of the drawn bank, 14 nodes of five sites, with a global
+    compression; where node is given, its n active units weigh
+    n (1 + 1/knee) / (1 + n/knee), as behind a resistive contact."""
+    periods = {}
+    for code in codes:
+        units = 0.0
+        for column in range(14):
+            active = sum(1 for row in GRID if row[column].startswith("line")
+                         and (code >> int(row[column][4:])) & 1)
+            units += active * (1 + 1 / knee) / (1 + active / knee) if column == node else active
+        added = UNIT * units
+        periods[code] = PERIOD * (1 + added + kappa * added * added) \
+            * (1 + (extra or {}).get(code, 0.0))
+    return periods
+
+
+def test_node_model_of_a_good_bank_passes():
+    periods = node_periods(SHORT_CODES)
+    check_superposition({"A": residuals_pct(periods)}, LIMIT)
+    assert fit_model(periods).compression == pytest.approx(-0.234, rel=1e-3)
+
+
+@pytest.mark.parametrize("node, knee", [(10, 5), (10, 3), (0, 5), (4, 10)])
+def test_a_slow_node_fails_superposition(node, knee):
+    # Its true least step lies at 55 to 56, 59 to 60 or 61 to 62, carries
+    # that the short form does not read, at 0.011 to 0.020 %
+    full = node_periods(ALL_CODES, node, knee)
+    assert min(measured_steps_pct(full).values()) < 0.0205
+    with pytest.raises(SuperpositionError):
+        check_superposition({"A": residuals_pct(node_periods(SHORT_CODES, node, knee))}, LIMIT)
+
+
+@pytest.mark.parametrize("error", [-1.9e-4, -2.7e-4])
+def test_an_error_at_code_63_that_breaks_the_row_fails_superposition(error):
+    # From -0.0186 % on, the true step from 62 to 63 is under 0.02 %
+    full = node_periods(ALL_CODES, extra={63: error})
+    assert measured_steps_pct(full)[62] < 0.02
+    with pytest.raises(SuperpositionError, match="code 63"):
+        check_superposition({"A": residuals_pct(node_periods(SHORT_CODES,
+                                                            extra={63: error}))}, LIMIT)
 
 
 @pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
