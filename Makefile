@@ -50,24 +50,26 @@ reduced:
 	python3 -m bfd.pex.reduce build/extracted/bfd_osc.spice build/sky130/bfd_osc.reduced.spice
 
 # ---------------------------------------------------------------------------
-# Long forms of the trim bench, outside CI, at tt
+# Long forms of the trim bench, outside CI, at tt unless TRIM_CORNER is given
 # ---------------------------------------------------------------------------
 
 # Both long forms read the header, netlist and readings of the short form
 # that signoff sim leaves in its run folder.
-TRIM_SHORT := build/signoff/bfd_sky130.sim.trim/spec/trim/tt
+TRIM_CORNER ?= tt
+TRIM_SHORT  := build/signoff/bfd_sky130.sim.trim/spec/trim/$(TRIM_CORNER)
 
 trim-short: build reduced
-	$(SIGNOFF) sim signoff/bfd_sky130.toml trim --corner tt
+	$(SIGNOFF) sim signoff/bfd_sky130.toml trim --corner $(TRIM_CORNER)
 
 trim-sweep: trim-short
-	rm -rf build/trim/sweep
-	python3 benches/trim_long.py sweep $(TRIM_SHORT) build/trim/sweep doc/runs/trim_sweep.txt
+	rm -rf build/trim/sweep_$(TRIM_CORNER)
+	python3 benches/trim_long.py sweep $(TRIM_SHORT) build/trim/sweep_$(TRIM_CORNER) \
+	    doc/runs/trim_sweep_$(TRIM_CORNER).txt
 
 trim-timestep: trim-short
-	rm -rf build/trim/timestep
-	python3 benches/trim_long.py timestep $(TRIM_SHORT) build/trim/timestep \
-	    doc/runs/trim_timestep.txt
+	rm -rf build/trim/timestep_$(TRIM_CORNER)
+	python3 benches/trim_long.py timestep $(TRIM_SHORT) build/trim/timestep_$(TRIM_CORNER) \
+	    doc/runs/trim_timestep_$(TRIM_CORNER).txt
 
 # ---------------------------------------------------------------------------
 # Checks

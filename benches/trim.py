@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import math
 import os
 import subprocess
 import sys
@@ -50,6 +51,12 @@ def instance(ring: str, codes: list[str]) -> str:
     return "Xdut " + " ".join(enables + code_a + code_b) + " osc_a osc_b vdd vss bfd_osc"
 
 
+def stop_ns(stop: float) -> str:
+    """The run's stop time in ns, rounded up to a whole ps and one ps more,
+    so the record always covers the schedule."""
+    return f"{(math.ceil(stop * 1e12) + 1) / 1e3:.3f}n"
+
+
 def deck(title: str, header: str, netlist: str, sources: list[str], dut: str, step: str,
          stop: float, data: str, vectors: str) -> str:
     return "\n".join([
@@ -67,7 +74,7 @@ def deck(title: str, header: str, netlist: str, sources: list[str], dut: str, st
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt = 12",
-        f"tran {step} {stop * 1e9:.4f}n 0 {step}",
+        f"tran {step} {stop_ns(stop)} 0 {step}",
         f"wrdata {data} {vectors}",
         ".endc",
         ".end",

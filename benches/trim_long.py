@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# trim_long.py -- 64-code sweep and time-step check of the trim bench
+# trim_long.py -- 64-code sweep and time-step checks of the trim bench
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -129,10 +129,15 @@ def timestep_lines(short: dict, fine: dict, least: float) -> list[str]:
     return lines
 
 
-def halved(step: str) -> str:
+def scaled(step: str, factor: float) -> str:
+    """A time step in ps times factor."""
     if not step.endswith("p"):
         raise MeasureError(f"time step {step!r} is not in ps")
-    return f"{float(step[:-1]) / 2:g}p"
+    try:
+        picoseconds = float(step[:-1])
+    except ValueError:
+        raise MeasureError(f"time step {step!r} is not a number of ps") from None
+    return f"{picoseconds * factor:g}p"
 
 
 # ---------------------------------------------------------------------------
@@ -141,7 +146,9 @@ def halved(step: str) -> str:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="long forms of the trim bench at one corner")
-    parser.add_argument("kind", choices=("sweep", "timestep"))
+    parser.add_argument("kind", choices=("sweep", "timestep", "coarse"),
+                        help="all 64 codes; the short form at half its step; the short "
+                             "form at twice its step")
     parser.add_argument("short", help="run folder of the short form")
     parser.add_argument("work", help="empty folder for the long runs")
     parser.add_argument("report", help="report to write")
@@ -158,7 +165,8 @@ def main(argv: list[str] | None = None) -> int:
         environment = run_environment(short_folder)
         work.mkdir(parents=True, exist_ok=True)
         codes = ALL_CODES if args.kind == "sweep" else SHORT_CODES
-        step = facts["step"] if args.kind == "sweep" else halved(facts["step"])
+        step = {"sweep": facts["step"], "timestep": scaled(facts["step"], 0.5),
+                "coarse": scaled(facts["step"], 2.0)}[args.kind]
         if args.again:
             readings, run = earlier_run(work, codes, step)
         else:
@@ -176,8 +184,11 @@ def main(argv: list[str] | None = None) -> int:
         if args.kind == "sweep":
             body = sweep_lines(short, readings, least)
             title = f"all 64 codes of each ring alone at {step}, against the short form"
-        else:
+        elif args.kind == "timestep":
             body = timestep_lines(short, readings, least)
+            title = f"the short form at {step}, against the short form at {facts['step']}"
+        else:
+            body = timestep_lines(readings, short, least)
             title = f"the short form at {step}, against the short form at {facts['step']}"
     except MeasureError as error:
         print(f"trim_long: {error}", file=sys.stderr)

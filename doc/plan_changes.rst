@@ -2,7 +2,7 @@ Changes to the plan
 ===================
 
 The changes below were made to "BFD TRNG Core Generator: Architecture" while
-the SKY130 ring was built. Each gives the change and the measurement behind
+the SKY130 ring, the ring pair and the trim bench were built. Each gives the change and the measurement behind
 it. The plan's other sections stand as written.
 
 1 Changes
@@ -95,19 +95,27 @@ The changes are listed below.
        At 10 ps the scatter is 0.0001 %. The bench costs about twice as much.
    * - C11
      - The period of a code is modelled as code 0 plus the sum S of its bit
-       weights less a compression κ·S²/T0 common to the bank, with κ fitted
-       to the five composite codes. The gate is the plan's: every composite
-       within a quarter of the least step of the model, or the bench fails.
+       weights plus a compression κ·S²/T0 common to the bank (κ is
+       negative), with κ fitted to eight composite codes: the plan's five
+       (3, 7, 15, 31 and 63) and 40, 48 and 56, which the short form reads
+       in addition. The gate is the plan's: every composite within a quarter
+       of the least step of the model, or the bench fails.
      - "Trim bench of bfd_osc", sections 2 and 3. With a plain sum the
        extracted rings miss at code 63 by −0.004 to −0.010 % at every
        corner, growing with S, in both rings, at 10 and at 20 ps, so the
        plan's model failed the bench on a sound design. With κ the largest
-       residual is 0.0011 %.
+       residual is 0.0011 %. The three added composites bound what κ can
+       absorb of an error at code 63 alone to about 0.011 %, and expose a
+       slow node at an upper carry ("Design review", section 6, findings T1
+       and T2).
    * - C12
-     - A reading starts at least 0.75 of a code-0 period after the code
-       change, and a pilot run of 30 ns at 50 ps gives that period and the
-       start of the rings before the code schedule is written.
+     - A reading starts 0.75 of a code-0 period after the code change, and
+       never less than 4.3 ns after it, where the plan gives one period. A
+       pilot run of 40 ns at 50 ps gives that period (the last one of the
+       run) and the start of the rings before the code schedule is written.
      - "Trim bench of bfd_osc", section 4. The code lines draw their charge
        from the ring's filtered supply, and with 31 lines rising the first
-       period is off by 0.0024 % when it starts 2.3 ns after the change and by
-       under 0.0005 % from 3 ns at tt.
+       period is off by 0.0024 % when it starts 2.3 ns after the change, by
+       under 0.0005 % from 3 ns and by under 0.0002 % from 4.3 ns at tt. At
+       ff_hot 0.75 of a period is only 4.1 ns, hence the floor ("Design
+       review", section 6, finding T6).

@@ -16,20 +16,29 @@ pair run every single period is pulled by up to half the lock range, which
 is about as large as a step. A corner takes three ngspice runs of one thread
 each.
 
-1. A pilot run holds both rings at code 0 for 30 ns at a 50 ps step. It gives
-   the time of the rings' first rising edge and the longer of their two
-   code-0 periods, T0.
+1. A pilot run holds both rings at code 0 for 40 ns at a 50 ps step. It gives
+   the later of the rings' first rising edges and T0, the longer of the two
+   rings' last code-0 periods. The last period is the one least disturbed by
+   the droop of the supply filter at start-up.
 2. Two runs, one a ring, start together. Each steps the ring's code through
-   the twelve codes of the short form by PWL sources with 50 ps edges:
-   0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32 and 63. These are code 0, the six
-   one-bit codes and both sides of every carry.
+   the fifteen codes of the short form by PWL sources with 50 ps edges:
+   0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 40, 48, 56 and 63. These are code 0,
+   the six one-bit codes, both sides of every carry, and three composites
+   of the upper half (40, 48 and 56) that fix the compression of the model
+   (section 2).
 3. The reading of a code is the period between the first two rising edges of
-   the ring's output that come at least 0.75·T0 after the code change. The
-   code's window lasts 0.75·T0 + 2·T0·(1 + 0.0015·code) + 0.1 ns, so it holds
-   the settling time, at most one period that spans it, and one whole period
-   at any step up to 1.5 times the row's maximum.
+   the ring's output that come at least the settling time after the code
+   change. The settling time is 0.75·T0, and never less than 4.3 ns, the time
+   that the filtered supply takes to recover from the charge of the code
+   lines (section 4). The code's window lasts the settling time, then
+   2·T0·(1 + 0.002·code), and then a spare of 0.05·T0 or 0.1 ns, whichever
+   is longer. It therefore holds the period that spans the settling time's
+   end and one whole period at any step up to 0.2 % a code, twice the row's
+   largest. A design with larger steps voids the run with the window named,
+   rather than giving a figure.
 
-The readings run at a 10 ps maximum time step, and every crossing is
+The first window opens one period after the first rising edge of the pilot
+run. The readings run at a 10 ps maximum time step, and every crossing is
 interpolated on the cubic through the four samples around it. Both settings
 are the outcome of section 4.
 
@@ -44,7 +53,7 @@ bank:
 
 Each one-bit reading holds its own compression, T(2^i) = T0 + w_i + κ·w_i²/T0,
 so the weights and κ are found together. κ is fitted by least squares to the
-five composite codes (3, 7, 15, 31 and 63), and the residual of every
+eight composite codes (3, 7, 15, 31, 40, 48, 56 and 63), and the residual of every
 composite against the model must lie within a quarter of the least step of
 the specification (0.005 % of the period). Past that the bench fails and
 names the worst residual, so the row cannot pass on a computed step. A plain
@@ -65,7 +74,7 @@ period_a_ns,        1 each   Reading at code 0
 period_b_ns
 compression_a,      1 each   κ of the ring
 compression_b
-residual_a_pct,     5 each   Residuals of the composite codes against the model
+residual_a_pct,     8 each   Residuals of the composite codes against the model
 residual_b_pct
 =================== ======== ==================================================
 

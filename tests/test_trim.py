@@ -457,6 +457,32 @@ def figures_of(folder: Path, windows=None) -> dict[str, list[float]]:
     return values
 
 
+@pytest.mark.parametrize("period, settle", [(5.4e-9, 4.3e-9), (5.7e-9, 4.3e-9),
+                                            (5.8e-9, 4.35e-9), (8.8e-9, 6.6e-9)])
+def test_settling_time_has_its_floor(period, settle):
+    # 0.75 of a period, never under the 4.3 ns the filtered supply takes
+    assert bench.settle_time(period) == pytest.approx(settle, rel=1e-12)
+
+
+@pytest.mark.parametrize("period, spare", [(5.4e-9, 0.27e-9), (1.0e-9, 0.1e-9)])
+def test_window_plan_holds_settling_two_periods_and_spare(period, spare):
+    windows = bench.plan([0, 63], 2e-9, period)
+    assert windows[0].start == pytest.approx(2e-9 + period, rel=1e-12)
+    for window in windows:
+        dwell = bench.settle_time(period) + 2 * period * (1 + 0.002 * window.code) + spare
+        assert window.stop - window.start == pytest.approx(dwell, rel=1e-12)
+    assert windows[1].start == pytest.approx(windows[0].stop, rel=1e-12)
+
+
+@pytest.mark.parametrize("stop", [395.98891e-9, 1191.0301342e-9, 284.131091e-9, 40e-9])
+def test_deck_runs_past_the_end_of_the_schedule(stop):
+    # The stop written to the deck was once rounded down below the schedule
+    text = bench.deck("t", "h", "n", [], "X", "10p", stop, "d.txt", "v(x)")
+    written = next(line for line in text.splitlines() if line.startswith("tran"))
+    stop_written = float(written.split()[2].rstrip("n")) * 1e-9
+    assert stop <= stop_written <= stop + 2.01e-12
+
+
 def test_bench_reads_the_good_case():
     values = figures_of(CASES / "good")
     assert len(values["step_pct"]) == 126

@@ -6,7 +6,9 @@ oscillator pair with its varactor trim banks, sampler, 10-bit counter and
 calibration loop, with SPICE, GDS and LEF views drawn from one cell object.
 The SKY130 ring pair `bfd_osc` (two rings with 6-bit trim banks, each fed
 through its own supply filter, inside one guard ring, described in
-`doc/osc.rst`) and the statistical model of the count (`bfd/model/`,
+`doc/osc.rst`), its trim bench (`benches/trim.py`, described in
+`doc/trim.rst`), the equation sizer of the ring (`bfd/sizing/`, described in
+`doc/sizing.rst`) and the statistical model of the count (`bfd/model/`,
 described in `doc/model.rst`) are built now.
 The other cells of the block and the SG13G2 port are listed as open rows in
 `signoff/pending`.
@@ -18,6 +20,8 @@ The other cells of the block and the SG13G2 port are listed as open rows in
 | `make` | Creates the virtual environment in `.venv` on first use and builds the default specification (`specs/sky130.toml`) into `build/sky130/` |
 | `make reduced` | Extracts the built `bfd_osc` with Magic through `signoff extract` and writes the reduced netlist that the benches simulate (`build/sky130/bfd_osc.reduced.spice`) |
 | `make check` | Runs the tests, builds every layout and netlist from source, writes the reduced netlist, prints `signoff/pending`, prints the model's comparison with the reference, runs the project's guard-ring check on the built `bfd_osc` and runs `signoff run` for each kit that has a configuration |
+| `make trim-sweep` | Long form of the trim bench, outside CI: all 64 codes of each ring alone at `TRIM_CORNER` (default `tt`), compared step by step with the short form that the sign-off runs; writes `doc/runs/trim_sweep_CORNER.txt` |
+| `make trim-timestep` | The trim bench's short form at half its time step against the short form, outside CI; writes `doc/runs/trim_timestep_CORNER.txt` |
 | `bfd model` | Prints the count model beside the published figures of the reference paper; with `--delta-mu` and `--sigma`, the count statistics of one operating point |
 
 `.ci/run` installs what it uses and calls `make check` on a clean clone.
