@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: all build views reduced test pending model guard check clean \
-        trim-short trim-sweep trim-timestep
+        trim-short trim-sweep trim-timestep trim-coarse
 
 all: build
 
@@ -70,6 +70,11 @@ trim-timestep: trim-short
 	rm -rf build/trim/timestep_$(TRIM_CORNER)
 	python3 benches/trim_long.py timestep $(TRIM_SHORT) build/trim/timestep_$(TRIM_CORNER) \
 	    doc/runs/trim_timestep_$(TRIM_CORNER).txt
+
+trim-coarse: trim-short
+	rm -rf build/trim/coarse_$(TRIM_CORNER)
+	python3 benches/trim_long.py coarse $(TRIM_SHORT) build/trim/coarse_$(TRIM_CORNER) \
+	    doc/runs/trim_coarse_$(TRIM_CORNER).txt
 
 # ---------------------------------------------------------------------------
 # Checks

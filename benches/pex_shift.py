@@ -3,7 +3,6 @@
 # pex_shift.py -- drawn and extracted bfd_osc in one run
 # ---------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
 import sys
@@ -11,8 +10,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bfd.measure import (MeasureError, frequency_mhz, frequency_shift_pct,  # noqa: E402
-                         read_wrdata, report, rising_edges)
+from bfd.measure import (MeasureError, command_environment, frequency_mhz,  # noqa: E402
+                         frequency_shift_pct, read_wrdata, report, rising_edges)
 
 SCHEMATIC = Path("build/sky130/bfd_osc.spice")
 DRAWN     = "bfd_osc_drawn"
@@ -76,11 +75,8 @@ def measure(folder: Path, supply: float) -> list[tuple[str, float]]:
 
 def main() -> int:
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except (KeyError, ValueError) as error:
+        folder, supply, header, netlist = command_environment()
+    except MeasureError as error:
         print(f"pex_shift: incomplete environment ({error})", file=sys.stderr)
         return 1
     try:

@@ -6,14 +6,14 @@
 import argparse
 import json
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bfd.measure import MeasureError, read_wrdata, rising_edges  # noqa: E402
+from bfd.measure import (MeasureError, command_environment, read_wrdata,  # noqa: E402
+                         rising_edges)
 from bfd.trim import (ALL_CODES, BITS, SHORT_CODES, RingStalled, bit_points,  # noqa: E402
                       check_superposition, fit_model, least_step_pct, monotonic,
                       residuals_pct, schedule, steps_pct, window_periods)
@@ -245,11 +245,8 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except (KeyError, ValueError) as error:
+        folder, supply, header, netlist = command_environment()
+    except MeasureError as error:
         print(f"trim: incomplete environment ({error})", file=sys.stderr)
         return 1
     codes = SHORT_CODES if args.codes == "short" else ALL_CODES

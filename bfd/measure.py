@@ -244,6 +244,18 @@ def bench_environment() -> tuple[Path, float]:
     return folder, supply
 
 
+def command_environment() -> tuple[Path, float, str, str]:
+    """Run folder, supply, header and netlist that the sign-off gives a
+    bench command that writes its own decks."""
+    import os
+    folder, supply = bench_environment()
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise MeasureError(f"no header or netlist in the environment ({error})") from None
+    return folder, supply, header, netlist
+
+
 def report(script: str, figures) -> int:
     """Print the figures that a callable gives, or its error; the exit code."""
     import sys

@@ -22,6 +22,7 @@ The other cells of the block and the SG13G2 port are listed as open rows in
 | `make check` | Runs the tests, builds every layout and netlist from source, writes the reduced netlist, prints `signoff/pending`, prints the model's comparison with the reference, runs the project's guard-ring check on the built `bfd_osc` and runs `signoff run` for each kit that has a configuration |
 | `make trim-sweep` | Long form of the trim bench, outside CI: all 64 codes of each ring alone at `TRIM_CORNER` (default `tt`), compared step by step with the short form that the sign-off runs; writes `doc/runs/trim_sweep_CORNER.txt` |
 | `make trim-timestep` | The trim bench's short form at half its time step against the short form, outside CI; writes `doc/runs/trim_timestep_CORNER.txt` |
+| `make trim-coarse` | The trim bench's short form at twice its time step against the short form, outside CI; writes `doc/runs/trim_coarse_CORNER.txt` |
 | `bfd model` | Prints the count model beside the published figures of the reference paper; with `--delta-mu` and `--sigma`, the count statistics of one operating point |
 
 `.ci/run` installs what it uses and calls `make check` on a clean clone.
