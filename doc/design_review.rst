@@ -428,8 +428,9 @@ test or run that covers each.
      - C7 rewritten. Such benches start from 10 ps and reltol = 1e-4 (spread
        0.0002% in the review) and show their setting by a half-step check of
        single periods on the extracted cell. The budget is priced at it.
-     - Not covered yet. The trim bench's half-step validation in step 3
-       (plan:review:1).
+     - The trim bench's time-step check: its short form at 5 ps against
+       10 ps on extracted bfd_osc at tt and ff_hot, by ``make trim-timestep``
+       ("Trim bench of bfd_osc", section 4), which closed plan:review:1.
    * - 2
      - Two rings in one run at 50 ps and the default reltol locked to each
        other in the simulator. At ss_cold with a true Δμ of 0.366% the run
@@ -622,3 +623,100 @@ covers each. Steps are those of the plan's order of work (section 10).
        plan:budget:startup and plan:budget:pex ("Flow costs of the SKY130
        block", sections 2 and 3). The cheaper netlist is step 3a.
 
+
+6 Review of the trim bench and the changes C10 to C12
+-----------------------------------------------------
+
+The trim bench as first built and the changes C10 to C12 of "Changes to the
+plan" were given to one reviewer who had no part in them and saw the
+requirements and the plan with those changes. It tried to break them with
+concrete cases, worked out on models of the bank. The record of the review
+itself was lost with the machine's temporary files, and the findings below
+were written again from the fixes that were made for them. The findings are listed below with the fix made and the test or
+run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With κ fitted to the plan's five composites (3, 7, 15, 31, 63) alone,
+       κ absorbs an error confined to the period of code 63. An error of
+       −0.019 % at code 63, which takes the true step from 62 to 63 under
+       0.02 %, left every residual within a quarter of the least step, so
+       trim_step passed on a computed step.
+     - high
+     - The short form reads 40, 48 and 56 as well, so κ is fixed by the
+       upper half of the bank and an error at 63 shows in its residual
+       (C11). What κ can still absorb at code 63 alone is bounded at about
+       0.011 %.
+     - test_an_error_at_code_63_that_breaks_the_row_fails_superposition at
+       −0.019 and −0.027 %. The remaining case of +0.01 % stands as a strict
+       xfail, test_superposition_catches_an_error_at_code_63_alone, and in
+       signoff/pending as plan:miss:trim_code63.
+   * - T2
+     - A slow node (a unit behind a resistive contact, whose weight falls as
+       more of its units switch) puts its least step at a carry that the
+       short form does not read (55 to 56, 59 to 60 or 61 to 62), at 0.011 to
+       0.020 %, and κ fitted to five composites hid it.
+     - high
+     - As T1: the composites 40, 48 and 56 expose it in the residuals. No
+       second planted fault was added, since one more fault run at three
+       corners would cost about 60 core-minutes.
+     - test_a_slow_node_fails_superposition on the node model of the drawn
+       bank at four nodes and knees; the long form of all 64 codes at tt,
+       ss_cold and ff_hot (section 5 of "Trim bench of bfd_osc").
+   * - T3
+     - The bench at 10 ps, one ring a run, three corners and the fault at
+       every corner cannot meet the 18 core-minutes that the plan allots it.
+     - medium
+     - None in the bench. The overrun stands open as plan:budget:trim with
+       its measured cost; the second reduction of the netlist is the lever.
+     - "Flow costs of the SKY130 block", sections 3 and 4.
+   * - T4
+     - The long form ran at tt only, where the steps are farthest from both
+       limits of the row at no corner in particular; a slow node can be worse
+       at ss_cold.
+     - medium
+     - ``make trim-sweep TRIM_CORNER=CORNER`` runs the long form at any
+       corner.
+     - The long forms at tt, ss_cold and ff_hot, whose reports are
+       committed (section 5 of "Trim bench of bfd_osc").
+   * - T5
+     - The window had no spare past its second period, so a step larger than
+       the row's bound could push the measured period past the window and
+       read the next code's period; the pilot read T0 from its first period,
+       which the supply filter's droop lengthens.
+     - medium
+     - A spare of max(0.05·T0, 0.1 ns), windows sized for steps up to 0.2 %
+       a code (a larger step voids the run with the window named), and T0
+       from the pilot's last period.
+     - test_window_plan_holds_settling_two_periods_and_spare and
+       test_window_periods_refuse_a_dwell_too_short.
+   * - T6
+     - At ff_hot 0.75·T0 is 4.1 ns, below the 4.3 ns that the filtered
+       supply takes to recover from the charge of 31 code lines, so the
+       first reading after a major carry would start early.
+     - medium
+     - The settling time is 0.75·T0 and never less than 4.3 ns (C12).
+     - test_settling_time_has_its_floor.
+   * - T7
+     - T0 comes from one reading at 10 ps, so a scatter of T0 enters every
+       step.
+     - low
+     - None needed. A single period at 10 ps scatters by 0.0001 %, a
+       two-hundredth of the least step.
+     - The time-step check at tt and ff_hot (section 4 of "Trim bench of
+       bfd_osc").
+   * - T8
+     - The cubic crossing was chosen at tt; at ff_hot the edges are faster
+       and the samples around a crossing fewer.
+     - low
+     - None in the bench. The time-step check also runs at ff_hot.
+     - ``make trim-timestep TRIM_CORNER=ff_hot`` and ``make trim-coarse
+       TRIM_CORNER=ff_hot``, reports committed.

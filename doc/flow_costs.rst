@@ -72,15 +72,47 @@ Bench      tt (core s) ss_cold     ff_hot      Three corners
 ring       59.7        58.7        62.7        181.1
 startup    103.3       84.0        103.2       290.5
 pex        52.8        46.4        46.8        146.0
+trim       1231.3      1603.8      1101.4      3936.5
 ========== =========== =========== =========== ==================
 
-The figures above were measured on the reduced netlist. On Magic's netlist
-the same benches had cost 349.7, 624.6 and 292.1 core-seconds for three
+The trim bench ("Trim bench of bfd_osc") was priced from its count of
+readings before it was built, and measured after. Each corner runs a pilot of
+40 ns at 50 ps with both rings, then one run a ring at 10 ps through the
+fifteen windows of the short form. Its windows last the settling time, two
+periods and a spare each, so a ring runs 284 ns at tt, 396 ns at ss_cold and
+250 ns at ff_hot. At the 2.1 core-seconds a ns of one ring at 10 ps (twice
+the 1.06 to 1.22 at 20 ps, "Trim bench of bfd_osc", section 4), with 65
+core-seconds for the pilot and 7 for the extraction, that prices the bench
+at 1,265, 1,735 and 1,121 core-seconds at tt, ss_cold and ff_hot, 69
+core-minutes for three corners. The trim row of the table was measured
+three corners at a time on an otherwise idle machine, on the tree of commit
+16f3183, each run under its own copy of the configuration, and lies 2 to 8 %
+below the price. The planted fault trim_unit_doubled runs the bench again at
+every corner on the patched and re-extracted cell, which was not timed on
+its own and is taken as the same again. The bench thus costs about 131
+core-minutes a kit with its fault (66 for three corners, twice), against the
+18 that the plan allots, and stands open as plan:budget:trim. No corner, code
+or period was dropped to shorten it. The 10 ps step costs twice the 20 ps of
+the plan (C10 of "Changes to the plan"), and the reduced netlist in use
+costs twice the second reduction that the allotment assumes.
+
+The time-step check of the trim bench, its short form at 5 ps against 10 ps,
+is a make target outside CI (``make trim-timestep``). At tt its long runs
+took 2,397 core-seconds and the largest step difference was 0.00123 %
+points, within a tenth of the least step (0.002 % points); at ff_hot 2,110
+core-seconds and 0.00080 % points ("Trim bench of bfd_osc", section 4, and
+``doc/runs/trim_timestep_CORNER.txt``). The long form of all 64 codes
+(``make trim-sweep``) is also outside CI; its costs are in section 5 of that
+document.
+
+The figures of ring, startup and pex above were measured on the reduced
+netlist. On Magic's netlist the same benches had cost 349.7, 624.6 and 292.1 core-seconds for three
 corners (ring 108.3 to 125.7, startup 194.7 to 226.6 and pex 91.3 to 103.6
 a corner). The pex bench simulates the drawn pair as well, which the
 reduction does not touch. With the stage-short fault the three benches now
-take about 800 core-seconds, 13 core-minutes a kit, against the 5
-core-minutes that the plan allots to ring, startup and pex together. Each of
+take about 800 core-seconds, 13 core-minutes a kit, against the 10
+core-minutes that the plan's third revision allots to ring, startup and pex
+together with both stage-short faults. Each of
 the three stays open as plan:budget:ring, plan:budget:startup and
 plan:budget:pex. No corner, code or period was dropped to shorten them. A
 whole ``signoff run -v signoff/bfd_sky130.toml`` with both faults took 168 s
@@ -89,10 +121,11 @@ core-seconds on Magic's netlist. Section 5 gives the time of the whole
 ``.ci/run``.
 
 4 Budget of the whole block
----------------------------
+--------------------------
 
-The allotments of "BFD TRNG Core Generator: Architecture" (section 8) are listed below against what is
-measured so far. Items without a cell or bench are not built yet.
+The allotments of "BFD TRNG Core Generator: Architecture" (section 8, third
+revision) are listed below against what is measured so far. Items without a
+cell or bench are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -101,58 +134,66 @@ measured so far. Items without a cell or bench are not built yet.
    * - Item
      - Allotment (core-minutes a kit)
      - Measured
-   * - pytest, build, DRC, LVS, extraction and LEF of every cell
+   * - pytest, build, DRC, LVS, extraction, reduction and LEF of every cell
      - 5
      - 0.3 for the checks of bfd_osc, and about 1 for the tests and the model
        (section 6)
-   * - ring, startup, pex
-     - 5
-     - 13 with the stage-short fault (section 3), open
-   * - trim, three corners and its fault
-     - 15
-     - not built
-   * - lock range, three corners
+   * - ring, startup, pex with both stage-short faults
      - 10
+     - 13 with the stage-short fault (section 3), open
+   * - trim, one ring a reading, three corners, with its fault
+     - 18
+     - about 131: 66 for three corners and as much again for the fault
+       (section 3), open
+   * - lock range, one beat at a count near 50, three corners
+     - 12
      - not built
    * - calibration, 40 samples and three corners
-     - 25
+     - 21
      - not built
-   * - drift, three corners and 10 samples
-     - 30
-     - not built
-   * - logic, three corners and the reset fault
-     - 30
-     - not built
-   * - current, three corners
-     - 5
-     - not built
-   * - capture, two corners
+   * - drift, ten samples and three corners, six grid points
      - 20
      - not built
-   * - jitter (stretch)
+   * - logic on bfd_logic, three corners and the reset fault
+     - 30
+     - not built
+   * - current on bfd_core, three corners
      - 5
      - not built
+   * - capture on bfd_core, three captures from a preset start, two corners
+     - 35
+     - not built
+   * - jitter (stretch), 100 periods at tt
+     - 6
+     - not built
    * - Total
-     - 150
+     - 162
      -
 
-At 1.62 core-seconds a ns the plan's benches would have cost about 4.6 times
-its assumption of a netlist 2.5 times cheaper than the two-ring probe. The
-reduced netlist costs about 1.1 core-seconds a ns at 20 ps, about 3.4 times
-the 0.32 that the allotments assume (2.5 times below the 0.8 of the two-ring
-probe), so the later benches must be priced on it and cut further where they
-overrun.
+The allotments assume the second reduction of the netlist, at about 0.55
+core-seconds a ns at 20 ps. The reduced netlist in use costs about 1.1, and
+the trim bench runs at 10 ps, about twice the cost of 20 ps (section 3), so
+its overrun comes from both.
 
 5 CI time
 ---------
 
-The whole ``.ci/run`` on a clean clone of commit 9d2a13d with an empty HOME,
-with the installation of the virtual environment, 558 tests, the extraction
+The whole ``.ci/run`` on a clean clone of commit 16f3183 with an empty HOME,
+with the installation of the virtual environment, 703 tests, the extraction
 and reduction of ``bfd_osc``, the model's comparison, the guard-ring check and
-the sign-off with both faults, took 243 s of wall time and 825 core-seconds
-(14 core-minutes) on this machine (8 cores). On Magic's netlist the same run
-had taken 416 s and 1,621 core-seconds (commit a96b120). Both kits at this
-cost would take about 14 minutes on 2 cores before any later bench.
+the sign-off with its three faults, took 2,251 s of wall time (37.5 minutes)
+on this machine (8 cores). In its report the spec check took 1,154 s and the
+faults check 1,002 s. Six other ngspice runs shared the machine for most of
+that time, and the run's core time was not measured. The trim bench with its
+fault, about 131 core-minutes (section 3), is most of it. It overruns its
+allotment by 113 core-minutes and ring, startup and pex theirs by 3, so with
+every other bench at its allotment a kit would take about 278 core-minutes,
+and both kits about 70 minutes on 8 cores with perfect packing, more than
+the 60 that CI may take. That is what plan:budget:trim stands for.
+
+Before the trim bench, the whole run on a clean clone of commit 9d2a13d took
+243 s of wall time and 825 core-seconds (14 core-minutes), and on Magic's
+netlist 416 s and 1,621 core-seconds (commit a96b120).
 
 6 Count model
 -------------

@@ -126,12 +126,13 @@ Transient ramp        0.3811     0.7934      0.4123
 6 Comparison with the benches
 -----------------------------
 
-The bench figures are those of ring A on the extracted and reduced netlist
-from the ``signoff run`` of commit 96239e4 ("bfd_osc: ring oscillator pair
-with filtered supplies", section 6). The trim bench is not built yet, so the
-bench step is the ring bench's mean step, (f_0/f_63 − 1)/63, which is 0.0400 %
-at tt. The table below gives each ratio as predicted over bench figure, for
-the period and for the step, from the run of section 5.
+The bench figures are those of ring A on the extracted and reduced netlist,
+from two benches. The first is the ring bench of the ``signoff run`` of commit
+96239e4 ("bfd_osc: ring oscillator pair with filtered supplies", section 6),
+whose step is the mean step (f_0/f_63 − 1)/63 from two transients averaged
+over many periods at 50 ps, 0.0400 % at tt. The table below gives each ratio
+as predicted over bench figure, for the period and for the step, from the run
+of section 5.
 
 ========= ========== ========== ======== ========= ========= ======
 Corner    Predicted  Bench      Period   Predicted Bench     Step
@@ -141,6 +142,25 @@ tt        198.14     158.84     0.802    0.0493    0.0400    1.233
 ss_cold   140.82     113.83     0.808    0.0475    0.0349    1.362
 ff_hot    222.93     183.01     0.821    0.0498    0.0444    1.123
 ========= ========== ========== ======== ========= ========= ======
+
+The second is the trim bench ("Trim bench of bfd_osc"), from ``signoff sim
+signoff/bfd_sky130.toml trim --corner CORNER`` on the tree of commit 16f3183:
+single periods at 10 ps with ring A alone, at codes 0 and 63, whose mean step
+(T_63/T_0 − 1)/63 is 0.04035 % at tt.
+
+========= ========== ========== ======== ========= ========= ======
+Corner    Predicted  Bench      Period   Predicted Bench     Step
+          (MHz)      (MHz)      ratio    step (%)  step (%)  ratio
+========= ========== ========== ======== ========= ========= ======
+tt        198.14     159.31     0.804    0.0493    0.0403    1.221
+ss_cold   140.82     113.93     0.809    0.0475    0.0348    1.365
+ff_hot    222.93     184.00     0.825    0.0498    0.0448    1.112
+========= ========== ========== ======== ========= ========= ======
+
+The two benches agree on the mean step within 1 % at every corner, and the
+ring bench's period at 50 ps is 0.1 to 0.5 % longer than the trim bench's at
+10 ps, as its time step leads one to expect ("Flow costs of the SKY130
+block", section 8). A test holds this agreement.
 
 The extracted ring runs about 20 % slower than the drawn one because of its
 wiring, which the sizer does not model, so every predicted period is about a
@@ -166,8 +186,10 @@ ff_hot    222.93     226.25     1.015    0.0498    0.0522    0.956
 -------
 
 The tests hold the predicted period and step at tt within 1/1.5 to 1.5 times
-the extracted bench figures. This bound holds the known shift of the wiring
-with margin and fails a prediction that is off by a factor of two. The tests
+the figures of both benches. This bound holds the known shift of the wiring
+with margin and fails a prediction that is off by a factor of two. They hold
+the two benches within 2 % of each other in step, and the ratio of their
+periods within 0.004 of 0.997, at every corner. The tests
 also check the equations on hand values, the bound just inside and just past
 each end, the fitted factor as read from its file, the switched capacitance
 of the unit against the 0.412 fF of the transient study within 3 %, and that
@@ -175,5 +197,6 @@ a missing ngspice, an ngspice that prints garbled or incomplete figures, and
 an unknown kit each raise an error. They run one ngspice process, for about
 5 s.
 
-The sizer was not run against Monte Carlo samples, and no ``signoff run`` was
-made for this document.
+The sizer was not run against Monte Carlo samples. No ``signoff run`` was
+made for this document; the figures of the trim bench come from the
+``signoff sim`` runs named above.

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from bfd.kits import KitError
-from bfd.sizing import (BOUND, EXTRACTED, ComparisonError, OperatingPoint, SizingError,
+from bfd.sizing import (BOUND, EXTRACTED, TRIM, ComparisonError, OperatingPoint, SizingError,
                         compare, corner_named, fitted_factor, node_capacitance,
                         operating_point, predict, predict_from, ratio_within, ring_period,
                         stage_delay, trim_step)
@@ -103,6 +103,21 @@ def test_bench_figures_at_tt():
     bench = EXTRACTED["tt"]
     assert 1e-6 / bench.period == pytest.approx(158.84)
     assert 100 * bench.step == pytest.approx(0.0400, abs=5e-5)
+
+
+def test_trim_bench_figures_at_tt():
+    # (6.436497 / 6.276938 - 1) / 63 from the readings at codes 0 and 63
+    bench = TRIM["tt"]
+    assert bench.period == pytest.approx(6.276938e-9, rel=1e-6)
+    assert 100 * bench.step == pytest.approx(0.04035, abs=5e-6)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_trim_bench_agrees_with_the_ring_bench(corner):
+    # Two simulations of ring A: single periods at 10 ps against means at
+    # 50 ps, whose period runs 0.1 to 0.5 % long
+    assert TRIM[corner].step / EXTRACTED[corner].step == pytest.approx(1, abs=0.02)
+    assert TRIM[corner].period / EXTRACTED[corner].period == pytest.approx(0.997, abs=0.004)
 
 
 @pytest.mark.parametrize("figure", ["period", "step"])
@@ -210,8 +225,9 @@ def tt_prediction():
     return predict("sky130", "tt")
 
 
-def test_prediction_at_tt_lies_within_the_bound(tt_prediction):
-    ratios = compare(tt_prediction, EXTRACTED["tt"])
+@pytest.mark.parametrize("figures", [EXTRACTED, TRIM], ids=["ring", "trim"])
+def test_prediction_at_tt_lies_within_the_bound(tt_prediction, figures):
+    ratios = compare(tt_prediction, figures["tt"])
     assert set(ratios) == {"period", "step"}
 
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# compare.py -- sizer against the extracted ring bench
+# compare.py -- sizer against the ring and trim benches
 # ---------------------------------------------------------------------------
 
 from __future__ import annotations
@@ -36,13 +36,22 @@ class BenchFigures:
         return (self.code0_mhz / self.code63_mhz - 1) / UNITS
 
 
-# Ring A of the extracted and reduced bfd_osc. The trim bench is not built
-# yet, so the step is the ring bench's mean step over all 63 units.
+# Ring A of the extracted and reduced bfd_osc. The step is the ring bench's
+# mean step over all 63 units, from two transients at 50 ps.
 RING_BENCH = "ring bench, signoff run of commit 96239e4, ring A, extracted and reduced netlist"
 EXTRACTED = {
     "tt":      BenchFigures("tt",      158.84, 154.94, RING_BENCH),
     "ss_cold": BenchFigures("ss_cold", 113.83, 111.38, RING_BENCH),
     "ff_hot":  BenchFigures("ff_hot",  183.01, 178.03, RING_BENCH),
+}
+
+# Ring A of the same netlist in the trim bench: single periods read at 10 ps
+# with the ring alone, at codes 0 and 63.
+TRIM_BENCH = "trim bench, signoff sim at commit 16f3183, ring A, single periods at codes 0 and 63"
+TRIM = {
+    "tt":      BenchFigures("tt",      159.3133, 155.3640, TRIM_BENCH),
+    "ss_cold": BenchFigures("ss_cold", 113.9329, 111.4859, TRIM_BENCH),
+    "ff_hot":  BenchFigures("ff_hot",  183.9988, 178.9466, TRIM_BENCH),
 }
 
 

@@ -20,7 +20,8 @@ import drawn_ring  # noqa: E402
 import gate_charge  # noqa: E402
 
 from bfd.cells.ring import RingDesign  # noqa: E402
-from bfd.sizing.compare import BOUND, EXTRACTED, ComparisonError, ratio_within  # noqa: E402
+from bfd.sizing.compare import (BOUND, EXTRACTED, TRIM, BenchFigures,  # noqa: E402
+                                ComparisonError, ratio_within)
 from bfd.sizing.equations import fitted_factor, predict_from  # noqa: E402
 from bfd.sizing.fitted import FITS  # noqa: E402
 from bfd.sizing.operating import operating_point  # noqa: E402
@@ -36,6 +37,19 @@ def verdict(predicted: float, bench: float) -> str:
         return f"{ratio_within(predicted, bench):.3f} inside"
     except ComparisonError:
         return f"{predicted / bench:.3f} OUTSIDE"
+
+
+def table(predictions: dict, figures: dict) -> list[str]:
+    """Predicted against bench period and step at every corner."""
+    lines = [f"{'corner':<8} {'pred MHz':>9} {'bench MHz':>10} {'period ratio':>15} "
+             f"{'pred step %':>12} {'bench step %':>13} {'step ratio':>15}"]
+    for c in CORNERS:
+        r, b = predictions[c], figures[c]
+        lines.append(f"{c:<8} {r.frequency_mhz:9.2f} {b.code0_mhz:10.2f} "
+                     f"{verdict(r.period, b.period):>15} {r.step_pct:12.4f} "
+                     f"{100 * b.step:13.4f} {verdict(r.step, b.step):>15}")
+    lines.append(f"  ratios are predicted over bench; inside means within 1/{BOUND:g} to {BOUND:g}")
+    return lines
 
 
 def main() -> int:
@@ -99,29 +113,21 @@ def main() -> int:
               "",
               "3 Against the extracted ring bench (ring A, code 0 and mean step over 63 codes)",
               f"  {EXTRACTED['tt'].source}; the step is the ring bench's mean step",
-              "",
-              f"{'corner':<8} {'pred MHz':>9} {'bench MHz':>10} {'period ratio':>15} "
-              f"{'pred step %':>12} {'bench step %':>13} {'step ratio':>15}"]
-    for c in CORNERS:
-        r, b = predictions[c], EXTRACTED[c]
-        lines.append(f"{c:<8} {r.frequency_mhz:9.2f} {b.code0_mhz:10.2f} "
-                     f"{verdict(r.period, b.period):>15} {r.step_pct:12.4f} "
-                     f"{100 * b.step:13.4f} {verdict(r.step, b.step):>15}")
-    lines.append(f"  ratios are predicted over bench; inside means within 1/{BOUND:g} to {BOUND:g}")
+              ""]
+    lines += table(predictions, EXTRACTED)
+    lines += ["",
+              "4 Against the trim bench (ring A, readings at codes 0 and 63)",
+              f"  {TRIM['tt'].source}; the step is (T63/T0 - 1)/63",
+              ""]
+    lines += table(predictions, TRIM)
 
     if drawn:
         lines += ["",
-                  "4 Against the ring bench on the drawn netlist",
+                  "5 Against the ring bench on the drawn netlist",
                   f"  {drawn_ring.provenance()}, run by drawn_ring.py with the bench's own deck",
-                  "",
-                  f"{'corner':<8} {'pred MHz':>9} {'drawn MHz':>10} {'period ratio':>13} "
-                  f"{'pred step %':>12} {'drawn step %':>13} {'step ratio':>11}"]
-        for c in CORNERS:
-            r, d = predictions[c], drawn[c]
-            step = (d["code0_mhz"] / d["code63_mhz"] - 1) / 63
-            lines.append(f"{c:<8} {r.frequency_mhz:9.2f} {d['code0_mhz']:10.2f} "
-                         f"{d['code0_mhz'] / r.frequency_mhz:13.3f} {r.step_pct:12.4f} "
-                         f"{100 * step:13.4f} {r.step / step:11.3f}")
+                  ""]
+        lines += table(predictions, {c: BenchFigures(c, d["code0_mhz"], d["code63_mhz"], "drawn")
+                                     for c, d in drawn.items()})
         lines.append("  the factor was fitted to the drawn ring at tt, code 0")
 
     REPORT.write_text("\n".join(lines) + "\n")
