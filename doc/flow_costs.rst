@@ -178,18 +178,25 @@ its overrun comes from both.
 5 CI time
 ---------
 
-The whole ``.ci/run`` on a clean clone of commit 16f3183 with an empty HOME,
-with the installation of the virtual environment, 703 tests, the extraction
-and reduction of ``bfd_osc``, the model's comparison, the guard-ring check and
-the sign-off with its three faults, took 2,251 s of wall time (37.5 minutes)
-on this machine (8 cores). In its report the spec check took 1,154 s and the
-faults check 1,002 s. Six other ngspice runs shared the machine for most of
-that time, and the run's core time was not measured. The trim bench with its
-fault, about 131 core-minutes (section 3), is most of it. It overruns its
-allotment by 113 core-minutes and ring, startup and pex theirs by 3, so with
-every other bench at its allotment a kit would take about 278 core-minutes,
-and both kits about 70 minutes on 8 cores with perfect packing, more than
-the 60 that CI may take. That is what plan:budget:trim stands for.
+The whole ``.ci/run`` on a clean clone of commit 015b457 with an empty HOME,
+timed with ``/usr/bin/time``, took 1,854 s of wall time (31 minutes) and
+7,668 core-seconds (128 core-minutes) on this machine (8 cores). It holds the
+installation of the virtual environment, 708 tests, the extraction and
+reduction of ``bfd_osc``, the model's comparison, the guard-ring check and
+the sign-off with its three faults, in whose report the spec check took
+894 s and the faults check 879 s. For its last quarter of an hour a run of
+``make trim-coarse`` (two ngspice runs) shared the machine. An earlier run on
+commit 16f3183, with six other ngspice runs beside it, took 2,251 s.
+
+The trim bench with its fault, about 131 core-minutes (section 3), is most of
+the core time, and its wall time is set by its longest single run: the
+sign-off runs the three corners at once, and the run of one ring at ss_cold
+takes about 13 minutes on one thread, once in the spec check and once in the
+faults check. It overruns its allotment by 113 core-minutes and ring,
+startup and pex theirs by 3, so with every other bench at its allotment a
+kit would take about 278 core-minutes, and both kits about 70 minutes on 8
+cores with perfect packing, more than the 60 that CI may take. That is what
+plan:budget:trim stands for. ``make check`` runs the kits one after another.
 
 Before the trim bench, the whole run on a clean clone of commit 9d2a13d took
 243 s of wall time and 825 core-seconds (14 core-minutes), and on Magic's

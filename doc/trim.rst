@@ -57,8 +57,9 @@ eight composite codes (3, 7, 15, 31, 40, 48, 56 and 63), and the residual of eve
 composite against the model must lie within a quarter of the least step of
 the specification (0.005 % of the period). Past that the bench fails and
 names the worst residual, so the row cannot pass on a computed step. A plain
-sum of the weights (κ = 0) misses the extracted rings at code 63 by −0.004 to
-−0.010 % (section 5), which is why the compression was added. The change and
+sum of the weights (κ = 0) misses the extracted rings at code 63 by −0.0045
+to −0.0087 % in the readings of section 3, past the gate in five of the six
+rings, which is why the compression was added. The change and
 its review are recorded in "Changes to the plan" (C10 to C12) and "Design
 review" (section 6).
 
@@ -172,7 +173,10 @@ of the configuration under its own name), and each is set against a tenth of
 the least step of the specification (0.002 % points). Other runs shared the
 machine, so the wall times are long. Each column gives the largest difference
 over both rings and the step (from the code named to the next) or composite
-where it lies.
+where it lies. The run at 20 ps was then made again by ``make trim-coarse
+TRIM_CORNER=ff_hot`` itself on commit 015b457, with its own build,
+extraction and short form (14 minutes of wall time and 1,616 core-seconds
+for the whole target), and gave the same figures; the table gives that run.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +201,7 @@ where it lies.
      - ff_hot
      - +0.00258 (B, 3)
      - 0.00306 (B)
-     - 328, 626
+     - 333, 641
 
 Both time-step checks lie within a tenth of the least step (0.002 % points),
 so 10 ps resolves the row at tt and at ff_hot. At 20 ps the short form moves
