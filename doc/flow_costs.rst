@@ -121,7 +121,7 @@ core-seconds on Magic's netlist. Section 5 gives the time of the whole
 ``.ci/run``.
 
 4 Budget of the whole block
---------------------------
+---------------------------
 
 The allotments of "BFD TRNG Core Generator: Architecture" (section 8, third
 revision) are listed below against what is measured so far. Items without a
