@@ -429,8 +429,9 @@ test or run that covers each.
        0.0002% in the review) and show their setting by a half-step check of
        single periods on the extracted cell. The budget is priced at it.
      - The trim bench's time-step check: its short form at 5 ps against
-       10 ps on extracted bfd_osc at tt and ff_hot, by ``make trim-timestep``
-       ("Trim bench of bfd_osc", section 4), which closed plan:review:1.
+       10 ps on extracted bfd_osc at tt and ff_hot, by the command of ``make
+       trim-timestep`` ("Trim bench of bfd_osc", section 4), which closed
+       plan:review:1.
    * - 2
      - Two rings in one run at 50 ps and the default reltol locked to each
        other in the simulator. At ss_cold with a true Δμ of 0.366% the run
@@ -632,8 +633,8 @@ plan" were given to one reviewer who had no part in them and saw the
 requirements and the plan with those changes. It tried to break them with
 concrete cases, worked out on models of the bank. The record of the review
 itself was lost with the machine's temporary files, and the findings below
-were written again from the fixes that were made for them. The findings are listed below with the fix made and the test or
-run that covers each.
+were written again from the fixes that were made for them. Each is listed
+with the fix made and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -679,9 +680,9 @@ run that covers each.
        its measured cost; the second reduction of the netlist is the lever.
      - "Flow costs of the SKY130 block", sections 3 and 4.
    * - T4
-     - The long form ran at tt only, where the steps are farthest from both
-       limits of the row at no corner in particular; a slow node can be worse
-       at ss_cold.
+     - The long form ran at tt only, though the steps lie nearest the row's
+       lower limit at ss_cold and nearest its upper limit at ff_hot, and a
+       slow node can be worse at ss_cold.
      - medium
      - ``make trim-sweep TRIM_CORNER=CORNER`` runs the long form at any
        corner.
@@ -718,5 +719,5 @@ run that covers each.
        and the samples around a crossing fewer.
      - low
      - None in the bench. The time-step check also runs at ff_hot.
-     - ``make trim-timestep TRIM_CORNER=ff_hot`` and ``make trim-coarse
-       TRIM_CORNER=ff_hot``, reports committed.
+     - The time-step check at ff_hot and the run at 20 ps there (section 4
+       of "Trim bench of bfd_osc"), reports committed.
