@@ -293,8 +293,8 @@ A maximum time step of 50 ps therefore resolves a 0.02% period difference of
 periods averaged over 15 periods, at 0.17 core-seconds per simulated ns. At the default reltol this rests in part
 on the fixed grid of the run, on which the errors of the two codes cancel.
 With reltol = 1e-4, which lets the simulator choose its own steps, 50 ps
-agrees with 25 ps to 0.00001% at 0.36 core-seconds per ns, so a trim bench
-agrees with 25 ps to 0.00001% at 0.36 core-seconds per ns. The absolute
+agrees with 25 ps to 0.00001% at 0.36 core-seconds per ns, again for
+periods averaged over 15 periods (single periods need more, below). The absolute
 period is off by 0.2% at 50 ps, which is of no account against the 100 to
 600 MHz of ring_freq, so the ring bench runs at 50 ps and the default reltol.
 
