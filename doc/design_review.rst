@@ -657,9 +657,14 @@ with the fix made and the test or run that covers it.
        (C11). What κ can still absorb at code 63 alone is bounded at about
        0.011 %.
      - test_an_error_at_code_63_that_breaks_the_row_fails_superposition at
-       −0.019 and −0.027 %. The remaining case of +0.01 % stands as a strict
-       xfail, test_superposition_catches_an_error_at_code_63_alone, and in
-       signoff/pending as plan:miss:trim_code63.
+       −0.019 and −0.027 %. The gate still misses an error of +0.01 % at
+       code 63 alone, because the fitted compression takes it up. That case
+       fails and stays in as a strict xfail,
+       test_superposition_catches_an_error_at_code_63_alone, listed in
+       signoff/pending as plan:miss:trim_code63. An error that small moves
+       the step from 62 to 63 (about 0.04 %) by at most 0.011 % points, so
+       it cannot take that step out of the row, and an error that does
+       (from −0.0186 % on) fails the gate, as the test above shows.
    * - T2
      - A slow node (a unit behind a resistive contact, whose weight falls as
        more of its units switch) puts its least step at a carry that the
