@@ -662,9 +662,10 @@ with the fix made and the test or run that covers it.
        fails and stays in as a strict xfail,
        test_superposition_catches_an_error_at_code_63_alone, listed in
        signoff/pending as plan:miss:trim_code63. An error that small moves
-       the step from 62 to 63 (about 0.04 %) by at most 0.011 % points, so
-       it cannot take that step out of the row, and an error that does
-       (from −0.0186 % on) fails the gate, as the test above shows.
+       the step from 62 to 63 by at most about 0.011 % points, and the
+       measured steps lie at 0.033 % or more at every corner, so it cannot
+       take that step out of the row; in the node model at tt an error that
+       does (from −0.0186 % on) fails the gate, as the test above shows.
    * - T2
      - A slow node (a unit behind a resistive contact, whose weight falls as
        more of its units switch) puts its least step at a carry that the
