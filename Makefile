@@ -12,8 +12,13 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export OPENBLAS_NUM_THREADS := 1
 
+# The bench scripts import NumPy, so the sign-off runs them with the
+# environment's python3 first on PATH
+WITH_VENV := PATH="$(CURDIR)/$(BIN):$$PATH"
+
 .PHONY: all build views reduced test pending model guard check clean \
-        trim-short trim-sweep trim-timestep trim-coarse
+        trim-short trim-sweep trim-timestep trim-coarse pulling-short full-beat \
+        pulling-timestep
 
 all: build
 
@@ -77,6 +82,37 @@ trim-coarse: trim-short
 	    doc/runs/trim_coarse_$(TRIM_CORNER).txt
 
 # ---------------------------------------------------------------------------
+# Long forms of the pulling bench, outside CI
+# ---------------------------------------------------------------------------
+
+# The full beat runs at tt on the lock range of the pulling short form and
+# the trim model of the trim short form, both at tt. The time-step check
+# runs at any corner by PULL_CORNER.
+PULL_CORNER ?= tt
+PULL_SHORT  := build/signoff/bfd_sky130.sim.pulling/spec/pulling/$(PULL_CORNER)
+
+pulling-short: build reduced
+	$(WITH_VENV) $(SIGNOFF) sim signoff/bfd_sky130.toml pulling --corner $(PULL_CORNER)
+
+# FULL_COUNT picks the pointer whose count first reaches it, by default the
+# lock threshold of the specification.
+FULL_COUNT ?= 272
+
+full-beat: build reduced
+	$(WITH_VENV) $(SIGNOFF) sim signoff/bfd_sky130.toml trim --corner tt
+	$(WITH_VENV) $(SIGNOFF) sim signoff/bfd_sky130.toml pulling --corner tt
+	rm -rf build/pulling/full_beat_$(FULL_COUNT)
+	$(BIN)/python benches/pulling_long.py full-beat \
+	    build/signoff/bfd_sky130.sim.pulling/spec/pulling/tt build/pulling/full_beat_$(FULL_COUNT) \
+	    doc/runs/full_beat_tt_$(FULL_COUNT).txt --count $(FULL_COUNT) \
+	    --trim build/signoff/bfd_sky130.sim.trim/spec/trim/tt
+
+pulling-timestep: pulling-short
+	rm -rf build/pulling/timestep_$(PULL_CORNER)
+	$(BIN)/python benches/pulling_long.py timestep $(PULL_SHORT) build/pulling/timestep_$(PULL_CORNER) \
+	    doc/runs/pulling_timestep_$(PULL_CORNER).txt
+
+# ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
 
@@ -95,7 +131,7 @@ guard: build
 	$(BIN)/python -m bfd.checks.guard_ring build/sky130/bfd_osc.gds bfd_osc
 
 check: test build reduced pending model guard
-	for kit in $(KITS); do $(SIGNOFF) run -v signoff/bfd_$$kit.toml || exit 1; done
+	for kit in $(KITS); do $(WITH_VENV) $(SIGNOFF) run -v signoff/bfd_$$kit.toml || exit 1; done
 
 clean:
 	rm -rf build

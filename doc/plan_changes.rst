@@ -119,3 +119,33 @@ The changes are listed below.
        under 0.0005 % from 3 ns and by under 0.0002 % from 4.3 ns at tt. At
        ff_hot 0.75 of a period is only 4.1 ns, hence the floor ("Design
        review", section 6, finding T6).
+   * - C13
+     - The Adler count of a detuning Δμ and a lock range K is
+       1/sqrt(Δμ² - K²) - 1 for Δμ > 0, as section 1.3 gives, and
+       1/sqrt(Δμ² - K²) + 1 for Δμ < 0. A detuning with |Δμ| ≤ K is refused
+       as locked, and a bench prints its count as 0, which fails every count
+       row.
+     - With ring A the slower ring it completes 1 - |Δμ| cycles a period of
+       ring B, so a beat takes (1 + |Δμ|)/|Δμ| periods. Section 1.3 gives
+       the form for ring A the faster ring only. The calibration search
+       passes through negative Δμ where m is below -63·s.
+   * - C14
+     - The pulling bench fits Adler's slip to the rise and fall of all
+       fifteen stage nodes of both rings, each ring's cycles as a line in
+       time plus harmonics 1, 2, 15, 30 and 45 of the beat phase and
+       harmonics 1 to 12 of the other ring's own phase, where section 6
+       samples the beat phase once a period of ring B.
+     - "Pulling bench of bfd_osc", section 3. Sampled once a period at a
+       count near 50, the 45th harmonic aliases onto the 2nd to the 7th,
+       linear interpolation between edges loses a quarter of a 15th-harmonic
+       pull, and the motion of ring A's edges within every period of ring B
+       read as a pull of 0.052 % at ff_hot, past the limit. With the stage
+       edges and the cross harmonics the pull at ff_hot is 0.011 %.
+   * - C15
+     - The stand-in load of the logic runs only while both rings run. Each
+       ring alone is read with the load off.
+     - With the load running beside ring B alone, its 0.34 mA at tt would
+       drop the pins by about 1.7 mV more than while ring A is read. Taking
+       the period as about the -1.5th power of the supply, an estimate that
+       was not simulated, that moves ring B's reading by about 0.15 % of the
+       period, about a thirteenth of the detuning at a count near 50.
