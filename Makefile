@@ -48,11 +48,11 @@ views: build
 
 # The configuration names the reduced netlist, which signoff extract would
 # ask for, so Magic's netlist is taken through a copy without that key.
-reduced:
+reduced: $(BIN)/bfd
 	mkdir -p build/sky130
 	sed '/^extracted /d' signoff/bfd_sky130.toml > build/sky130/extract.toml
 	$(SIGNOFF) extract build/sky130/extract.toml bfd_osc
-	python3 -m bfd.pex.reduce build/extracted/bfd_osc.spice build/sky130/bfd_osc.reduced.spice
+	$(BIN)/python -m bfd.pex.reduce build/extracted/bfd_osc.spice build/sky130/bfd_osc.reduced.spice
 
 # ---------------------------------------------------------------------------
 # Long forms of the trim bench, outside CI, at tt unless TRIM_CORNER is given
@@ -64,21 +64,21 @@ TRIM_CORNER ?= tt
 TRIM_SHORT  := build/signoff/bfd_sky130.sim.trim/spec/trim/$(TRIM_CORNER)
 
 trim-short: build reduced
-	$(SIGNOFF) sim signoff/bfd_sky130.toml trim --corner $(TRIM_CORNER)
+	$(WITH_VENV) $(SIGNOFF) sim signoff/bfd_sky130.toml trim --corner $(TRIM_CORNER)
 
 trim-sweep: trim-short
 	rm -rf build/trim/sweep_$(TRIM_CORNER)
-	python3 benches/trim_long.py sweep $(TRIM_SHORT) build/trim/sweep_$(TRIM_CORNER) \
+	$(BIN)/python benches/trim_long.py sweep $(TRIM_SHORT) build/trim/sweep_$(TRIM_CORNER) \
 	    doc/runs/trim_sweep_$(TRIM_CORNER).txt
 
 trim-timestep: trim-short
 	rm -rf build/trim/timestep_$(TRIM_CORNER)
-	python3 benches/trim_long.py timestep $(TRIM_SHORT) build/trim/timestep_$(TRIM_CORNER) \
+	$(BIN)/python benches/trim_long.py timestep $(TRIM_SHORT) build/trim/timestep_$(TRIM_CORNER) \
 	    doc/runs/trim_timestep_$(TRIM_CORNER).txt
 
 trim-coarse: trim-short
 	rm -rf build/trim/coarse_$(TRIM_CORNER)
-	python3 benches/trim_long.py coarse $(TRIM_SHORT) build/trim/coarse_$(TRIM_CORNER) \
+	$(BIN)/python benches/trim_long.py coarse $(TRIM_SHORT) build/trim/coarse_$(TRIM_CORNER) \
 	    doc/runs/trim_coarse_$(TRIM_CORNER).txt
 
 # ---------------------------------------------------------------------------
@@ -95,8 +95,10 @@ pulling-short: build reduced
 	$(WITH_VENV) $(SIGNOFF) sim signoff/bfd_sky130.toml pulling --corner $(PULL_CORNER)
 
 # FULL_COUNT picks the pointer whose count first reaches it, by default the
-# lock threshold of the specification.
-FULL_COUNT ?= 272
+# lock threshold of the specification; FULL_NEAREST=--nearest picks the
+# pointer whose count lies nearest it.
+FULL_COUNT   ?= 272
+FULL_NEAREST ?=
 
 full-beat: build reduced
 	$(WITH_VENV) $(SIGNOFF) sim signoff/bfd_sky130.toml trim --corner tt
@@ -104,7 +106,7 @@ full-beat: build reduced
 	rm -rf build/pulling/full_beat_$(FULL_COUNT)
 	$(BIN)/python benches/pulling_long.py full-beat \
 	    build/signoff/bfd_sky130.sim.pulling/spec/pulling/tt build/pulling/full_beat_$(FULL_COUNT) \
-	    doc/runs/full_beat_tt_$(FULL_COUNT).txt --count $(FULL_COUNT) \
+	    doc/runs/full_beat_tt_$(FULL_COUNT).txt --count $(FULL_COUNT) $(FULL_NEAREST) \
 	    --trim build/signoff/bfd_sky130.sim.trim/spec/trim/tt
 
 pulling-timestep: pulling-short

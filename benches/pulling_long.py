@@ -75,17 +75,26 @@ def pointer_codes(pointer: int) -> tuple[int, int]:
     return min(pointer, TOP_CODE), TOP_CODE - max(pointer - TOP_CODE, 0)
 
 
-def lock_pointer(models: dict, lock: float, threshold: int) -> tuple[int, float, float]:
-    """First pointer whose Adler count reaches the lock threshold, with its
-    detuning and count from the trim model."""
+def lock_pointer(models: dict, lock: float, threshold: int,
+                 nearest: bool = False) -> tuple[int, float, float]:
+    """First pointer whose Adler count reaches the threshold, or the pointer
+    whose count lies nearest it, with its detuning and count from the trim
+    model."""
+    counts = []
     for pointer in range(POINTERS):
         code_a, code_b = pointer_codes(pointer)
         period_a, period_b = models["a"].period(code_a), models["b"].period(code_b)
         delta_mu = (period_b - period_a) / period_b
         count, _ = printed_count(delta_mu, lock)
         if count >= threshold:
-            return pointer, delta_mu, count
-    raise MeasureError(f"no pointer of 0 to {POINTERS - 1} reaches a count of {threshold}")
+            counts.append((pointer, delta_mu, count))
+            break
+        counts.append((pointer, delta_mu, count))
+    if counts[-1][2] < threshold:
+        raise MeasureError(f"no pointer of 0 to {POINTERS - 1} reaches a count of {threshold}")
+    if nearest and len(counts) > 1 and counts[-2][2] > 0:
+        return min(counts[-2:], key=lambda item: abs(item[2] - threshold))
+    return counts[-1]
 
 
 # ---------------------------------------------------------------------------
@@ -124,12 +133,12 @@ def phase_at_record(columns: dict, supply: float, first: float,
 
 
 def full_beat(short: dict, models: dict, environment: dict, work: Path,
-              threshold: int) -> tuple[list[str], dict]:
+              threshold: int, nearest: bool = False) -> tuple[list[str], dict]:
     """One whole beat at the first pointer whose Adler count reaches the
     threshold, against the Adler count of the short form's lock range."""
     header, netlist, supply = (environment["header"], environment["netlist"],
                                environment["supply"])
-    pointer, model_mu, model_count = lock_pointer(models, short["lock"], threshold)
+    pointer, model_mu, model_count = lock_pointer(models, short["lock"], threshold, nearest)
     codes = pointer_codes(pointer)
     step = short["step"]
 
@@ -160,8 +169,9 @@ def full_beat(short: dict, models: dict, environment: dict, work: Path,
     verdict = "within" if abs(difference) <= AGREEMENT else "PAST"
 
     lines = [
-        f"Pointer {pointer}: ring A at code {codes[0]}, ring B at code {codes[1]}, the first "
-        f"pointer whose Adler count reaches {threshold}",
+        f"Pointer {pointer}: ring A at code {codes[0]}, ring B at code {codes[1]}, the "
+        + (f"pointer whose Adler count lies nearest {threshold}" if nearest else
+           f"first pointer whose Adler count reaches {threshold}"),
         f"  by the trim model of the short form (detuning {100 * model_mu:.5f} %, "
         f"count {model_count:.2f}).",
         "",
@@ -251,6 +261,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--count", type=int,
                         help="count that the full beat's pointer first reaches (default: the "
                              "specification's lock threshold)")
+    parser.add_argument("--nearest", action="store_true",
+                        help="take the pointer whose count lies nearest --count")
     parser.add_argument("--again", action="store_true",
                         help="compare the readings that an earlier time-step run left in work")
     args = parser.parse_args(argv)
@@ -271,7 +283,7 @@ def main(argv: list[str] | None = None) -> int:
                     raise MeasureError("full-beat needs the trim short form (--trim)")
                 threshold = args.count or load_spec(args.spec).count.lock_threshold
                 body, facts = full_beat(short, trim_models(Path(args.trim)), environment,
-                                        work, threshold)
+                                        work, threshold, args.nearest)
                 title = "one whole beat of the pair against the Adler count"
             else:
                 body, facts = timestep(short, environment, work, row_limit(args.limits),

@@ -73,6 +73,7 @@ ring       59.7        58.7        62.7        181.1
 startup    103.3       84.0        103.2       290.5
 pex        52.8        46.4        46.8        146.0
 trim       1231.3      1603.8      1101.4      3936.5
+pulling    813.8       1226.6      676.4       2716.8
 ========== =========== =========== =========== ==================
 
 The trim bench ("Trim bench of bfd_osc") was priced from its count of
@@ -104,6 +105,22 @@ core-seconds and 0.00080 % points ("Trim bench of bfd_osc", section 4, and
 ``doc/runs/trim_timestep_CORNER.txt``). The long form of all 64 codes
 (``make trim-sweep``) is also outside CI; its costs are in section 5 of that
 document.
+
+The pulling bench ("Pulling bench of bfd_osc") was priced from its schedule
+before it was built. A corner runs a pilot of 40 ns at 50 ps and one run at
+20 ps that reads each ring alone for its start-up and seven periods and then
+the pair for 1.15 predicted beats: about 540 ns at tt, 860 ns at ss_cold and
+460 ns at ff_hot. At the 1.06 to 1.22 core-seconds a ns of the reduced pair at
+20 ps that priced it at about 640, 1,100 and 560 core-seconds with the pilot,
+38 core-minutes for three corners. Its row above is the wall time of
+``signoff sim`` at each corner, one ngspice thread a run, measured with
+``/usr/bin/time`` while seven to nine other ngspice runs shared the machine,
+with the decks of commit 32268a2 (user time 812, 1,078 and 675 seconds). The
+three corners thus cost about 45 core-minutes against the 12 that the plan
+and the 10 that the issue of the bench allot, and the bench stands open as
+plan:budget:pulling. No corner or reading was dropped to shorten it. The time-step check, the floor on separate
+supplies and the full beat are make targets or studies outside CI, with their
+costs in their reports (``doc/runs/``).
 
 The figures of ring, startup and pex above were measured on the reduced
 netlist. On Magic's netlist the same benches had cost 349.7, 624.6 and 292.1 core-seconds for three
@@ -147,7 +164,7 @@ cell or bench are not built yet.
        (section 3), open
    * - lock range, one beat at a count near 50, three corners
      - 12
-     - not built
+     - about 45 for three corners (section 3), open
    * - calibration, 40 samples and three corners
      - 21
      - not built

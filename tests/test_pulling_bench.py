@@ -269,6 +269,20 @@ def test_lock_pointer_is_the_first_count_of_272_for_either_sign_of_mismatch(mism
     assert 1 / math.sqrt(before**2 - 0.0001**2) - 1 < 272
 
 
+@pytest.mark.parametrize("threshold", [450, 480, 560])
+def test_nearest_pointer_lies_nearest_the_count_on_either_side(threshold):
+    models = {"a": LinearModel(6.3e-9, 0.0004), "b": LinearModel(6.3e-9, 0.0004)}
+    first, _, first_count = long_form.lock_pointer(models, 0.0001, threshold)
+    code_a, code_b = long_form.pointer_codes(first - 1)
+    period_b = models["b"].period(code_b)
+    delta_mu = (period_b - models["a"].period(code_a)) / period_b
+    before = 1 / math.sqrt(delta_mu**2 - 0.0001**2) - 1
+    pointer, _, count = long_form.lock_pointer(models, 0.0001, threshold, nearest=True)
+    expected = first if abs(first_count - threshold) <= abs(before - threshold) else first - 1
+    assert pointer == expected
+    assert count == pytest.approx(first_count if expected == first else before)
+
+
 def test_lock_pointer_fails_where_no_pointer_reaches_the_threshold():
     models = {"a": LinearModel(6.0e-9, 0.0004), "b": LinearModel(6.3e-9, 0.0)}
     with pytest.raises(MeasureError, match="no pointer"):
