@@ -6,12 +6,15 @@
 import argparse
 import json
 import math
+import os
 import re
 import subprocess
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+# One BLAS thread, as for every other run on the machine
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bfd.measure import MeasureError, command_environment, read_wrdata, rising_edges  # noqa: E402
@@ -31,6 +34,7 @@ ALONE         = 4               # periods read of each ring alone
 MARGIN        = 1.15            # beats of record a predicted beat
 EXTRA         = 4               # B periods more
 CROSS         = tuple(range(1, 13))   # of the other ring's phase, below the 15th
+SHOWN         = (1, 2, 15, 30, 45)    # beat harmonics printed by name
 LOAD_CAP      = "1.1p"          # stand-in for the logic's charge on ring B's edges
 READINGS      = "pulling_readings.json"
 OUTPUTS       = ["v(osc_a)", "v(osc_b)", "i(vload)"]
@@ -224,6 +228,11 @@ def pilot(folder: Path, header: str, netlist: str, supply: float,
                "load_en": "0"}
     run(folder, "pilot", deck("pulling pilot -- both rings from one enable", header, netlist,
                               enables, codes, PILOT_STEP, PILOT_STOP, "pilot.txt", OUTPUTS))
+    return pilot_figures(folder, supply)
+
+
+def pilot_figures(folder: Path, supply: float) -> tuple[float, float, float, float]:
+    """Start-up delay and last period of each ring in a pilot run."""
     columns = waveforms(folder / "pilot.txt", OUTPUTS, PILOT_STOP)
     starts, periods = [], []
     for ring in "ab":
@@ -353,7 +362,13 @@ def figures(reading: Reading) -> list[tuple[str, float]]:
               ("detuning_alone_pct", reading.alone_pct)]
     if reading.fitted_pct is not None:
         values.append(("detuning_fit_pct", reading.fitted_pct))
-    values += [(f"pull_h{harmonic}_pct", value) for harmonic, value in reading.amplitudes.items()]
+    if reading.amplitudes:
+        strongest = max(reading.amplitudes, key=reading.amplitudes.get)
+        values += [("harmonics", float(len(reading.amplitudes))),
+                   ("strongest_h", float(strongest)),
+                   ("strongest_pct", reading.amplitudes[strongest])]
+    values += [(f"pull_h{harmonic}_pct", reading.amplitudes[str(harmonic)])
+               for harmonic in SHOWN if str(harmonic) in reading.amplitudes]
     if reading.residual_cycles is not None:
         values.append(("residual_cycles", reading.residual_cycles))
     values += [("beats", reading.beats),
@@ -373,31 +388,40 @@ def print_reading(reading: Reading) -> None:
 
 
 def header_supply(header: Path) -> float:
-    for line in header.read_text().splitlines():
+    try:
+        text = header.read_text()
+    except OSError:
+        raise MeasureError(f"{header}: missing") from None
+    for line in text.splitlines():
         if line.lower().startswith(".param vdd="):
             return float(line.split("=", 1)[1])
     raise MeasureError(f"{header}: no .param vdd line")
 
 
-def again(folder: Path) -> int:
-    """Figures of an earlier run folder, from its waveforms and schedule."""
+def reread(folder: Path, netlist: Path) -> Reading:
+    """Reading of an earlier run folder, fitted again from its waveforms and
+    schedule, and written back into its readings."""
     try:
         facts = json.loads((folder / READINGS).read_text())
         schedule = Schedule(**{key: tuple(value) if isinstance(value, list) else value
                                for key, value in facts["schedule"].items()})
-        supply = header_supply(folder / "header.spice")
-        nodes = stage_nodes(str(folder / "cells.spice"))
-        columns = waveforms(folder / "pulling.txt", OUTPUTS + node_vectors(nodes),
-                            schedule.stop)
-        reading = read_pair(columns, nodes, supply, schedule)
     except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        print(f"pulling: {folder}: no earlier run ({error})", file=sys.stderr)
-        return 1
-    except MeasureError as error:
-        print(f"pulling: {error}", file=sys.stderr)
-        return 1
+        raise MeasureError(f"{folder}: no earlier run ({error})") from None
+    nodes = stage_nodes(str(netlist))
+    supply = header_supply(netlist.parent / "header.spice")
+    columns = waveforms(folder / "pulling.txt", OUTPUTS + node_vectors(nodes), schedule.stop)
+    reading = read_pair(columns, nodes, supply, schedule)
     facts["reading"] = asdict(reading)
     (folder / READINGS).write_text(json.dumps(facts, indent=1) + "\n")
+    return reading
+
+
+def again(folder: Path) -> int:
+    try:
+        reading = reread(folder, folder / "cells.spice")
+    except (OSError, MeasureError) as error:
+        print(f"pulling: {error}", file=sys.stderr)
+        return 1
     print_reading(reading)
     return 0
 
@@ -412,7 +436,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--codes", type=int, nargs=2, default=(CODE_A, CODE_B),
                         metavar=("A", "B"))
     parser.add_argument("--again", metavar="FOLDER",
-                        help="print the figures again from the waveforms of an earlier run")
+                        help="fit the waveforms of an earlier sign-off run folder again, "
+                             "print the figures and write them into its readings")
     args = parser.parse_args(argv)
     if args.again:
         return again(Path(args.again))

@@ -14,6 +14,8 @@ import time
 import tomllib
 from pathlib import Path
 
+# One BLAS thread, as for every other run on the machine
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -132,8 +134,8 @@ def phase_at_record(columns: dict, supply: float, first: float,
     return (edge_b - before[-1]) / (after[0] - before[-1])
 
 
-def full_beat(short: dict, models: dict, environment: dict, work: Path,
-              threshold: int, nearest: bool = False) -> tuple[list[str], dict]:
+def full_beat(short: dict, models: dict, environment: dict, work: Path, threshold: int,
+              nearest: bool = False, again: bool = False) -> tuple[list[str], dict]:
     """One whole beat at the first pointer whose Adler count reaches the
     threshold, against the Adler count of the short form's lock range."""
     header, netlist, supply = (environment["header"], environment["netlist"],
@@ -141,23 +143,39 @@ def full_beat(short: dict, models: dict, environment: dict, work: Path,
     pointer, model_mu, model_count = lock_pointer(models, short["lock"], threshold, nearest)
     codes = pointer_codes(pointer)
     step = short["step"]
-
-    # Reference run to the record's start, then ring B delayed so that the
-    # first beat of the record comes LEAD periods after its start
-    start_a, start_b, pilot_a, pilot_b = pulling.pilot(work, header, netlist, supply, codes)
-    reference = pulling.plan(start_b, start_a, pilot_a, pilot_b, model_mu, periods=LEAD)
-    columns, _ = pulling.run_pair(work, "reference", header, netlist, codes, step, reference,
-                                  stop=reference.record[0] + 2 * pilot_b)
-    period_a, period_b = pulling.alone_periods(columns, supply, reference)
-    fraction = phase_at_record(columns, supply, reference.record[0], period_a, period_b)
-    target = 1 - LEAD * model_mu
-    delay = ((target - fraction) % 1.0) * period_a
-
     periods = LEAD + math.ceil(SPAN * model_count) + pulling.EXTRA
-    schedule = pulling.plan(start_b, start_a, pilot_a, pilot_b, model_mu, delay=delay,
-                            periods=periods)
-    columns, nodes = pulling.run_pair(work, "full_beat", header, netlist, codes, step,
-                                      schedule)
+
+    if again:
+        try:
+            earlier = json.loads((work / "facts.json").read_text())
+            delay = float(earlier["delay_s"])
+            if earlier["codes"] != list(codes) or earlier["periods"] != periods:
+                raise ValueError("other codes or record")
+        except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+            raise MeasureError(f"{work / 'facts.json'}: no earlier full beat ({error})") from None
+        start_a, start_b, pilot_a, pilot_b = pulling.pilot_figures(work, supply)
+        schedule = pulling.plan(start_b, start_a, pilot_a, pilot_b, model_mu, delay=delay,
+                                periods=periods)
+        nodes = pulling.stage_nodes(netlist)
+        columns = pulling.waveforms(work / "full_beat.txt",
+                                    pulling.OUTPUTS + pulling.node_vectors(nodes),
+                                    schedule.stop)
+    else:
+        # Reference run to the record's start, then ring B delayed so that
+        # the first beat of the record comes LEAD periods after its start
+        start_a, start_b, pilot_a, pilot_b = pulling.pilot(work, header, netlist, supply, codes)
+        reference = pulling.plan(start_b, start_a, pilot_a, pilot_b, model_mu, periods=LEAD)
+        columns, _ = pulling.run_pair(work, "reference", header, netlist, codes, step,
+                                      reference, stop=reference.record[0] + 2 * pilot_b)
+        period_a, period_b = pulling.alone_periods(columns, supply, reference)
+        fraction = phase_at_record(columns, supply, reference.record[0], period_a, period_b)
+        target = 1 - LEAD * model_mu
+        delay = ((target - fraction) % 1.0) * period_a
+
+        schedule = pulling.plan(start_b, start_a, pilot_a, pilot_b, model_mu, delay=delay,
+                                periods=periods)
+        columns, nodes = pulling.run_pair(work, "full_beat", header, netlist, codes, step,
+                                          schedule)
     reading = pulling.read_pair(columns, nodes, supply, schedule)
     if not reading.counts:
         raise MeasureError(f"no whole beat in the {periods} B periods of the record")
@@ -187,12 +205,26 @@ def full_beat(short: dict, models: dict, environment: dict, work: Path,
         f"{'Difference':<58}{100 * difference:>13.2f}%",
         f"{'Stand-in load current (mA)':<58}{reading.load_ma:>14.4f}",
         "",
-        "Pull of each harmonic of the beat phase fitted to the full beat (%):",
-        "  " + ", ".join(f"{h}: {v:.5f}" for h, v in reading.amplitudes.items()),
-        f"Residual of the fit {reading.residual_cycles:.2e} cycles rms; complete counts in "
-        f"the record {reading.counts}.",
+        "Pull of the harmonics of the beat phase named by the bench and of the five "
+        "strongest of each fit (%):",
+        f"{'Harmonic':>10}{'Short form':>14}{'Full beat':>14}",
+    ]
+    shown = set(pulling.SHOWN)
+    for amplitudes in (short["reading"]["amplitudes"], reading.amplitudes):
+        shown |= {int(h) for h in sorted(amplitudes, key=amplitudes.get, reverse=True)[:5]}
+    for harmonic in sorted(shown):
+        values = [amplitudes.get(str(harmonic)) for amplitudes in
+                  (short["reading"]["amplitudes"], reading.amplitudes)]
+        lines.append(f"{harmonic:>10}" + "".join(f"{v:>14.5f}" if v is not None else
+                                                 f"{'-':>14}" for v in values))
+    ratio = 100 * short["lock"] / reading.lock_pct if reading.lock_pct > 0 else math.inf
+    lines += [
+        f"Residual of the fit {reading.residual_cycles:.2e} cycles rms; "
+        f"{len(reading.amplitudes)} harmonics fitted; complete counts in the record "
+        f"{reading.counts}.",
         "",
-        f"The full-beat count lies {verdict} {100 * AGREEMENT:g} % of the Adler count.",
+        f"The full-beat count lies {verdict} {100 * AGREEMENT:g} % of the Adler count. The "
+        f"short form's lock range is {ratio:.2f} times the full beat's.",
     ]
     facts = {"pointer": pointer, "codes": list(codes), "count": count, "adler": adler,
              "difference": difference, "delay_s": delay, "periods": periods,
@@ -208,7 +240,7 @@ def timestep(short: dict, environment: dict, work: Path, limit: float,
         fine = pulling_short(work)
         if fine["step"] != fine_step or fine["codes"] != short["codes"]:
             raise MeasureError(f"{work}: an earlier run at other codes or step")
-        reading = pulling.Reading(**fine["reading"])
+        reading = pulling.reread(work, Path(environment["netlist"]))
     else:
         reading, schedule = pulling.measure(work, environment["header"], environment["netlist"],
                                             environment["supply"], short["codes"], fine_step)
@@ -264,7 +296,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--nearest", action="store_true",
                         help="take the pointer whose count lies nearest --count")
     parser.add_argument("--again", action="store_true",
-                        help="compare the readings that an earlier time-step run left in work")
+                        help="fit the waveforms that an earlier run left in work again")
     args = parser.parse_args(argv)
 
     short_folder, work = Path(args.short), Path(args.work)
@@ -277,13 +309,11 @@ def main(argv: list[str] | None = None) -> int:
         work.mkdir(parents=True, exist_ok=True)
         with Timer() as timer:
             if args.kind == "full-beat":
-                if args.again:
-                    raise MeasureError("--again serves the time-step check only")
                 if not args.trim:
                     raise MeasureError("full-beat needs the trim short form (--trim)")
                 threshold = args.count or load_spec(args.spec).count.lock_threshold
                 body, facts = full_beat(short, trim_models(Path(args.trim)), environment,
-                                        work, threshold, args.nearest)
+                                        work, threshold, args.nearest, args.again)
                 title = "one whole beat of the pair against the Adler count"
             else:
                 body, facts = timestep(short, environment, work, row_limit(args.limits),

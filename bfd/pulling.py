@@ -11,7 +11,8 @@ import numpy as np
 
 from bfd.measure import MeasureError
 
-HARMONICS    = (1, 2, 15, 30, 45)   # of the beat phase, those resolved fitted together
+HIGHEST      = 90               # beat harmonic fitted, at most
+COUNT_GAP    = 4                # beat harmonics kept below the count by this
 LEAST_BEATS  = 1.0              # phase record that the fit accepts
 ALIAS_BOUND  = 0.4              # cycles of a harmonic a sample, at most
 SAMPLE_RATIO = 3                # edges of a ring a fitted parameter, at least
@@ -130,9 +131,11 @@ def fit_edges(edges_a, edges_b, harmonics=None, cross=(), iterations: int = 4) -
     rises and falls of each stage node) that sample its phase as many times a
     period. A harmonic is resolved where it turns by at most ALIAS_BOUND
     between samples, taking the kinds as spread evenly over the period.
-    Without harmonics given, those of HARMONICS that are resolved are fitted
-    and the others are listed as unresolved; a harmonic given by name must
-    be resolved.
+    Without harmonics given, every harmonic from 1 to the count less
+    COUNT_GAP, and to HIGHEST at most, is fitted where it is resolved, and
+    the others are listed as unresolved; a harmonic given by name must be
+    resolved. A harmonic near the count turns once a period of ring B, as
+    the first cross harmonic does, so the two could not be told apart.
 
     Each ring's supply also carries the other ring's current once a period
     of the other ring, which moves its edges back and forth within every
@@ -141,7 +144,8 @@ def fit_edges(edges_a, edges_b, harmonics=None, cross=(), iterations: int = 4) -
     not taken for pulling; each needs more than twice as many kinds of edge
     as its order, or it could not be told from a harmonic of the beat."""
     named = harmonics is not None
-    harmonics = check_harmonics(HARMONICS if harmonics is None else harmonics)
+    if named:
+        harmonics = check_harmonics(harmonics)
     cross = check_harmonics(cross) if cross else ()
     series_a, series_b = event_series("ring A", edges_a), event_series("ring B", edges_b)
     every = list(series_a.values()) + list(series_b.values())
@@ -179,6 +183,9 @@ def fit_edges(edges_a, edges_b, harmonics=None, cross=(), iterations: int = 4) -
 
     # A harmonic that turns by half a cycle between samples cannot be told
     # from its alias
+    if not named:
+        top = min(HIGHEST, math.floor(1 / abs(beat_slip)) - COUNT_GAP)
+        harmonics = tuple(range(1, top + 1))
     samples = min(ring_a.count, ring_b.count)
     turns = {h: h * abs(beat_slip) / samples for h in harmonics}
     unresolved = tuple(h for h in harmonics if turns[h] > ALIAS_BOUND)
@@ -189,8 +196,8 @@ def fit_edges(edges_a, edges_b, harmonics=None, cross=(), iterations: int = 4) -
                            f"resolve it")
     harmonics = tuple(h for h in harmonics if h not in unresolved)
     if not harmonics:
-        raise MeasureError(f"no harmonic of {HARMONICS} is resolved at a slip of "
-                           f"{abs(beat_slip):.4f} a B period")
+        raise MeasureError(f"no harmonic is resolved at a slip of {abs(beat_slip):.4f} a B "
+                           f"period")
     kinds = min(ring_a.count, ring_b.count)
     if cross and max(cross) * 2 >= kinds:
         raise MeasureError(f"cross harmonic {max(cross)} needs more than {2 * max(cross)} kinds "

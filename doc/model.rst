@@ -351,7 +351,25 @@ require that the rate 1/4 - 2ε², and twice, half or the opposite sign of each
 XOR bias, lie more than four standard errors away, so the streams tell a factor
 of 2 or a swapped sign.
 
-6 Commands
+6 Pulled count
+--------------
+
+The rings pull each other through their supplies, with a lock range K
+measured by the pulling bench ("Pulling bench of bfd_osc"). By Adler's law the
+beat phase then slips by sqrt(Δμ² - K²) a period on average, and the mean count
+of the circuit's definition is 1/sqrt(Δμ² - K²) - 1 (``adler_count`` in
+``bfd/model/pulled.py``). With ring A the slower ring (Δμ < 0) it completes
+fewer cycles than ring B between beats, and the count is 1/sqrt(Δμ² - K²) + 1
+("Changes to the plan", C13). Inside the lock range, |Δμ| ≤ K, the rings lock
+and no beat comes, so the function refuses the detuning as locked, and a bench
+prints its count as 0, which fails every count row. The tests hold the count
+at K = 0 against 1/Δμ - 1 and against the mean of the circuit-definition
+stream (within 0.05 counts at Δμ = 1 % over 4,000 counts), check a hand value
+(407.25 at Δμ = 0.25 % and K = 0.05 %), both signs of Δμ, detunings just
+inside and just outside the lock range, and garbled inputs. The full-beat
+make target holds it against one whole beat of the extracted pair.
+
+7 Commands
 ----------
 
 The commands are listed below. Each runs on one core.

@@ -125,22 +125,25 @@ The changes are listed below.
        1/sqrt(Δμ² - K²) + 1 for Δμ < 0. A detuning with |Δμ| ≤ K is refused
        as locked, and a bench prints its count as 0, which fails every count
        row.
-     - With ring A the slower ring it completes 1 - |Δμ| cycles a period of
-       ring B, so a beat takes (1 + |Δμ|)/|Δμ| periods. Section 1.3 gives
+     - With ring A the slower ring it completes 1/(1 + |Δμ|) cycles a period
+       of ring B, so a beat takes (1 + |Δμ|)/|Δμ| periods. Section 1.3 gives
        the form for ring A the faster ring only. The calibration search
        passes through negative Δμ where m is below -63·s.
    * - C14
      - The pulling bench fits Adler's slip to the rise and fall of all
        fifteen stage nodes of both rings, each ring's cycles as a line in
-       time plus harmonics 1, 2, 15, 30 and 45 of the beat phase and
-       harmonics 1 to 12 of the other ring's own phase, where section 6
-       samples the beat phase once a period of ring B.
-     - "Pulling bench of bfd_osc", section 3. Sampled once a period at a
-       count near 50, the 45th harmonic aliases onto the 2nd to the 7th,
-       linear interpolation between edges loses a quarter of a 15th-harmonic
-       pull, and the motion of ring A's edges within every period of ring B
-       read as a pull of 0.052 % at ff_hot, past the limit. With the stage
-       edges and the cross harmonics the pull at ff_hot is 0.011 %.
+       time plus every harmonic of the beat phase from the 1st to the count
+       less four (the 90th at most) and harmonics 1 to 12 of the other
+       ring's own phase, where section 6 samples the beat phase once a period
+       of ring B. At a count near 50 the figure is an upper bound, and the
+       full beat at a count of 272 is its reference.
+     - "Pulling bench of bfd_osc", section 3, and "Design review", section 7.
+       Sampled once a period at a count near 50, the 45th harmonic aliases
+       onto the 1st, 6th and 14th at the three corners, linear interpolation
+       between edges loses a quarter of a 15th-harmonic pull, the motion of
+       ring A's edges within every period of ring B read as a pull of
+       0.052 % at ff_hot, past the limit, and a fit of the stage harmonics
+       alone read a true lock range of 0.06 % as 0.017 to 0.043 %.
    * - C15
      - The stand-in load of the logic runs only while both rings run. Each
        ring alone is read with the load off.

@@ -64,32 +64,51 @@ The fit (bfd/pulling.py) takes the edges of both rings, not a phase sampled at
 each edge of ring B. Each ring's cycle count is a whole number at each of its
 own edges, plus a fixed offset for each kind of edge (the rise or fall of
 one stage node). It is fitted at those edges as a straight line in time plus
-harmonics 1, 2, 15, 30 and 45 of φ, and the difference of the two rings'
-harmonic terms gives G. Three reasons forced this form, each found on
-synthetic edges or on the first runs.
+every harmonic of φ from the 1st to the count less four (to the 90th at
+most), and the difference of the two rings' harmonic terms gives G. Four
+reasons forced this form, each found on synthetic edges, on the first runs or
+in the design review of the bench ("Design review", section 7).
 
 * Interpolating ring A's cycles linearly between its edges at every edge of
   ring B loses a quarter of a 15th-harmonic pull at a count near 50, because
   that harmonic turns by 0.3 of a cycle each period.
-* Sampled once a period, the 45th harmonic turns by 0.86 to 0.98 of a cycle a
-  period and aliases onto the 2nd to the 7th. The thirty stage edges of each
-  ring sample its phase thirty times a period, which resolves every harmonic
-  up to the 45th at a count near 50. A harmonic that would turn by more than
-  0.4 of a cycle between samples is not fitted and is printed as unresolved.
+* Sampled once a period, the 45th harmonic turns by 0.76 to 0.98 of a cycle a
+  period at the counts of the three corners and aliases onto the 1st, 6th and
+  14th. The thirty stage edges of each ring sample its phase thirty times a
+  period, which resolves every harmonic below the count. A harmonic that
+  would turn by more than 0.4 of a cycle between samples is not fitted and
+  is named in the bench's note. Harmonics within four of the count are left
+  out, because such a harmonic turns once a period of ring B, as the first
+  cross harmonic below does, and the two cannot be told apart.
 * Ring B's supply current and the stand-in load move ring A's edges back and
   forth within every period of ring B, by up to 7e-4 cycles at tt, without
   pulling the beat phase. Fitted as G, that motion read as a 45th-harmonic
   pull of 0.052 % at ff_hot, over the limit. Each ring's fit therefore holds
-  harmonics 1 to 12 of the other ring's own phase as well, which cuts the
-  residual of ring A's edges from 4.6e-4 to 0.6e-4 cycles rms at tt and leaves
-  the harmonics of φ to the pull.
+  harmonics 1 to 12 of the other ring's own phase as well, which cut the
+  residual of ring A's edges from 4.6e-4 to 0.6e-4 cycles rms at tt.
+* A fit of the stage harmonics alone (1, 2, 15, 30 and 45) misses a pull on
+  any other harmonic. The first stage of each ring is a NAND2 without trim
+  units, so the pull has a part on every harmonic, and the review built
+  synthetic pairs whose true lock range of 0.06 % such a fit read as
+  0.017 to 0.043 %. Fitted on every harmonic below the count, those cases
+  read within 0.5 % of the truth.
+
+The price of the last choice is that the figure is an upper bound at a count
+near 50. There, the products of one ring's 15th, 30th and 45th harmonics with
+the other ring's own first harmonic turn at the same rate as beat harmonics
+count − 15, count − 30 and count − 45, and in a record of 1.2 beats the fit
+cannot tell them from pull. They do not pull the rings near lock, where they
+turn at the ring frequency. The full beat at a count of 272 (section 8)
+separates them, and shows how far the short form reads high. White motion
+of the edges also reads high, never low.
 
 The fit's tests (tests/test_pulling.py) hold it against Adler's equation
 integrated on a fine grid: the pull at the 1st and the 15th harmonic is
-recovered within 0.5 %, a lock range of 0.97 and 1.01 times the limit falls on
-the right side of it, a record shorter than one beat fails, and so do garbled
-edges and harmonics. Without its second harmonic, which a count near 50 cannot
-resolve, a 15th-harmonic pull at the limit reads 1.3 % high.
+recovered within 0.5 %, a lock range of 0.99 and 1.01 times the limit falls on
+the right side of it, and so do pulls of 0.8 and 1.2 times the limit on the
+3rd, 14th, 16th and 44th harmonics and on a comb of fifteen bumps with one
+larger bump. A record shorter than one beat fails, and so do garbled edges
+and harmonics.
 
 4 Figures
 ---------
@@ -116,3 +135,73 @@ A record that holds less than one beat means that the rings beat far slower
 than alone or lock. The bench then prints the detuning alone as the lock
 range, which fails the row, with the reason. A stage node that stops during
 the record, a missing waveform or a failed run fails the bench.
+
+5 Results at the three corners
+------------------------------
+
+The three corners were run by ``signoff sim signoff/bfd_sky130.toml pulling``
+with the decks of commit 32268a2. The tt and ff_hot runs were made before the
+fit took in the cross harmonics of section 3, and their waveforms were fitted
+again by ``python3 benches/pulling.py --again FOLDER`` with that commit's fit.
+The results are listed below.
+
+============================== =========== =========== ===========
+Figure                         tt          ss_cold     ff_hot
+============================== =========== =========== ===========
+lock_pct (limit 0.05)          0.01446     0.01985     0.01078
+detuning_alone_pct             1.91872     1.66572     2.12273
+detuning_fit_pct               1.90952     1.65668     2.11932
+pull_h1_pct                    0.00308     0.00429     0.00175
+pull_h2_pct                    0.00066     0.00158     0.00069
+pull_h15_pct                   0.00958     0.01520     0.00508
+pull_h30_pct                   0.00172     0.00139     0.00275
+pull_h45_pct                   0.00132     0.00290     0.00260
+residual_cycles                6.0e-5      7.1e-5      5.7e-5
+beats                          1.178       1.185       1.205
+adler_count                    51.12       59.04       46.11
+standin_ma                     0.344       0.221       0.453
+============================== =========== =========== ===========
+
+The row is met at every corner with a margin of 2.5 to 4.6 times, and the pull
+sits on the 15th harmonic, once for every stage transition, as in the probe
+of the plan (section 1.5). The figures lie 2 to 4 times above the plan's
+budget of 0.005 % (section 1.6), which was drawn from a probe without the
+logic's load, the guard ring and the shared substrate. The detuning fitted to
+the pair lies 0.003 to 0.009 % points below the detuning of the rings alone.
+In Adler's model the fitted slip is the free-running one, so that difference
+is a static effect of running both rings and the load at once (a larger drop
+at the pins, on rings at different codes), which the bench does not
+separate. No complete count fell inside the
+records, which hold 1.18 to 1.21 beats from an arbitrary phase.
+
+6 Decoupling
+------------
+
+The decoupling study (``studies/pulling/decoupling.py``, report
+``doc/runs/decoupling_tt.txt``) ran the bench at tt on bfd_osc built with
+2, 4, 6 and 8 rows of decoupling a ring, each extracted and reduced, and on
+the nominal netlist with its 160 decoupling devices deleted (the wiring
+kept), which ``signoff sim`` refused as no extraction of the cell and which
+was run through the bench's script by hand. The area budget of bfd_osc was
+taken as 12,000 um2, an estimate that leaves 6,000 um2 of the core_area row
+for the logic and 2,000 um2 for routing, so 8 rows (11,493 um2) is the
+largest size. Its results, all fitted with the fit of commit 32268a2, are
+listed below.
+
+=========== ============ ============== ========== ==========
+Decoupling  Area (um2)   C a ring (pF)  lock_pct   pull_h15
+=========== ============ ============== ========== ==========
+none        7,607        0              0.06978    0.05178
+2 rows      5,665        5.33           0.02454    0.02121
+4 rows      7,607        10.66          0.01446    0.00958
+6 rows      9,550        15.98          0.01068    0.00591
+8 rows      11,493       21.31          0.00984    0.00405
+=========== ============ ============== ========== ==========
+
+Without decoupling the row fails at tt. Each doubling of the capacitor about
+halves the 15th-harmonic pull, while the 1st harmonic, which the stand-in
+load drives from the pins, falls only from 0.0046 to 0.0025 %. The nominal
+4 rows are kept: they meet the row at every corner with a margin of at least
+2.5 times, and 8 rows would add 3,886 um2 and about 21 pF of gate for a lock
+range only 1.5 times smaller at tt. The lock range is thus met, and the study
+is recorded here, not as an attempt at an unmet row.

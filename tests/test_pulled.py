@@ -98,6 +98,16 @@ def test_garbled_inputs_are_refused(delta_mu, lock_range):
         adler_count(delta_mu, lock_range)
 
 
+@pytest.mark.parametrize("delta_mu", [1e-300, 5e-324])
+def test_a_tiny_detuning_gives_a_count_or_a_clear_refusal(delta_mu):
+    try:
+        count = adler_count(delta_mu, 0.0)
+    except ModelError as error:
+        assert "finite" in str(error)
+    else:
+        assert math.isfinite(count) and count > 1e299
+
+
 def test_a_garbled_input_is_not_taken_for_a_locked_pair():
     with pytest.raises(ModelError) as error:
         printed_count(float("nan"), LOCK)

@@ -39,7 +39,7 @@ PERIOD_B = 5e-9
 
 def adler_edges(slip: float = SLIP, terms=((15, 0.0004, 0.3),), beats: float = 1.3,
                 mutual: bool = False, start: float = 0.1, substeps: int = 200,
-                kinds: int = 1, wobble: float = 0.0):
+                kinds: int = 30, wobble: float = 0.0, coupling=None):
     """Edges of two rings whose beat phase follows
     dφ/dn = slip + Σ K sin(2π h φ + θ), integrated by Runge-Kutta on a fine
     grid of n. Ring B runs steadily and ring A carries the whole phase, or
@@ -47,8 +47,11 @@ def adler_edges(slip: float = SLIP, terms=((15, 0.0004, 0.3),), beats: float = 1
     each ring gives that many kinds of edge spread over its period, as its
     stage nodes would. A wobble moves ring A's cycles by a sawtooth of that
     height in ring B's own phase, as ring B's supply current does, without
-    pulling the beat phase."""
+    pulling the beat phase. A coupling, a function of φ, takes the place of
+    the terms where given."""
     def rate(phi: float) -> float:
+        if coupling is not None:
+            return slip + coupling(phi)
         return slip + sum(k * math.sin(2 * math.pi * h * phi + theta) for h, k, theta in terms)
 
     periods = math.ceil(beats / abs(slip))
@@ -97,7 +100,7 @@ def test_steady_rings_give_their_slip_and_no_pulling():
     detuning = 0.02
     edges_b = PERIOD_B * np.arange(80)
     edges_a = 0.3e-9 + PERIOD_B * (1 - detuning) * np.arange(82)
-    fit = fit_edges(edges_a, edges_b)
+    fit = fit_edges(edges_a, edges_b, harmonics=(1, 2, 15))
     assert fit.detuning == pytest.approx(detuning, rel=1e-9)
     assert fit.slip == pytest.approx(detuning / (1 - detuning), rel=1e-9)
     assert fit.lock < 1e-10
@@ -117,9 +120,16 @@ def test_fit_recovers_the_pulling_at_the_first_and_fifteenth_harmonic(harmonic, 
 
 
 def test_harmonics_that_turn_too_fast_are_listed_not_fitted():
+    # Sampled once a period at a slip of 1/50, harmonics above 20 alias
+    fit = fit_edges(*adler_edges(kinds=1, beats=3.0))
+    assert sorted(fit.amplitudes) == list(range(1, 21))
+    assert fit.unresolved == tuple(range(21, 47))
+
+
+def test_every_harmonic_below_the_count_is_fitted_from_stage_edges():
     fit = fit_edges(*adler_edges())
-    assert sorted(fit.amplitudes) == [1, 2, 15]
-    assert fit.unresolved == (30, 45)
+    assert sorted(fit.amplitudes) == list(range(1, 47))
+    assert fit.unresolved == ()
 
 
 def test_stage_edges_resolve_every_harmonic_at_a_count_near_50():
@@ -134,8 +144,8 @@ def test_stage_edges_resolve_every_harmonic_at_a_count_near_50():
 
 def test_stage_edges_give_the_pull_of_a_single_edge_fit():
     terms = ((15, 0.0002, 0.3),)
-    single = fit_edges(*adler_edges(terms=terms))
-    stages = fit_edges(*adler_edges(terms=terms, kinds=30))
+    single = fit_edges(*adler_edges(terms=terms, kinds=1), harmonics=(1, 2, 15))
+    stages = fit_edges(*adler_edges(terms=terms), harmonics=(1, 2, 15))
     assert stages.lock == pytest.approx(single.lock, rel=0.01)
     assert stages.edges[0] > 25 * single.edges[0]
 
@@ -162,6 +172,41 @@ def test_cross_harmonics_need_enough_kinds_of_edge():
         fit_edges(*adler_edges(kinds=20), cross=tuple(range(1, 13)))
 
 
+def odd_stage_comb(peak: float, odd: float = 1.15, width: float = 0.015):
+    """A coupling of fifteen bumps, one a stage, with one bump larger, as an
+    odd first stage would give; zero mean and scaled to the given peak."""
+    grid = np.arange(20000) / 20000
+    def raw(phi):
+        total = 0.0
+        for k in range(15):
+            distance = (phi - k / 15 + 0.5) % 1.0 - 0.5
+            total += (odd if k == 0 else 1.0) * np.exp(-0.5 * (distance / width) ** 2)
+        return total
+    values = raw(grid)
+    mean = float(np.mean(values))
+    scale = peak / float(np.max(np.abs(values - mean)))
+    return lambda phi: scale * (float(raw(phi)) - mean)
+
+
+# Pulls that sit on none of the stage harmonics, where a fit of harmonics 1,
+# 2, 15, 30 and 45 alone read a failing pair as passing
+@pytest.mark.parametrize("harmonic", [3, 14, 16, 44])
+@pytest.mark.parametrize("factor, passes", [(0.8, True), (1.2, False)])
+def test_a_pull_off_the_stage_harmonics_is_caught(harmonic, factor, passes):
+    # A pull's own second harmonic lies above the count at the 44th, so it
+    # reads up to 1.6 % high there
+    fit = fit_edges(*adler_edges(terms=((harmonic, factor * LIMIT, 0.6),)))
+    assert fit.lock == pytest.approx(factor * LIMIT, rel=0.02)
+    assert (fit.lock <= LIMIT) == passes
+
+
+@pytest.mark.parametrize("factor, passes", [(0.8, True), (1.2, False)])
+def test_a_comb_with_one_odd_stage_is_caught(factor, passes):
+    fit = fit_edges(*adler_edges(coupling=odd_stage_comb(factor * LIMIT)))
+    assert fit.lock == pytest.approx(factor * LIMIT, rel=0.05)
+    assert (fit.lock <= LIMIT) == passes
+
+
 def test_a_kind_without_edges_in_the_span_fails():
     edges_a, edges_b = adler_edges(kinds=4)
     edges_a["k2"] = edges_a["k2"][:2]
@@ -169,17 +214,15 @@ def test_a_kind_without_edges_in_the_span_fails():
         fit_edges(edges_a, edges_b)
 
 
-def test_every_harmonic_is_fitted_at_the_lock_threshold():
+def test_every_harmonic_to_the_highest_is_fitted_at_the_lock_threshold():
     terms = ((15, 0.0004, 0.3),)
-    fit = fit_edges(*adler_edges(slip=1 / 272, terms=terms))
-    assert fit.unresolved == ()
+    fit = fit_edges(*adler_edges(slip=1 / 272, terms=terms, beats=1.1))
+    assert sorted(fit.amplitudes) == list(range(1, 91)) and fit.unresolved == ()
     assert fit.lock == pytest.approx(0.0004, rel=0.001)
 
 
-# Without its second harmonic the 15th's pull at the limit reads 1.3 % high
-# at a count near 50, so the case inside lies 3 % below the limit
 @pytest.mark.parametrize("harmonic", [1, 15])
-@pytest.mark.parametrize("lock, passes", [(0.97 * LIMIT, True), (1.01 * LIMIT, False)])
+@pytest.mark.parametrize("lock, passes", [(0.99 * LIMIT, True), (1.01 * LIMIT, False)])
 def test_fit_tells_a_lock_range_just_inside_from_one_just_outside(harmonic, lock, passes):
     fit = fit_edges(*adler_edges(terms=((harmonic, lock, 0.4),)))
     assert (fit.lock <= LIMIT) == passes
@@ -204,9 +247,11 @@ def test_a_slower_ring_a_gives_a_negative_slip():
 def test_fit_of_jittered_edges_stays_near_the_lock_range():
     rng = np.random.default_rng(11)
     edges_a, edges_b = adler_edges(terms=((15, 0.0002, 0.2),))
-    edges_a = edges_a + rng.normal(0, 0.05e-12, edges_a.size)
+    edges_a = {kind: edges + rng.normal(0, 0.05e-12, edges.size)
+               for kind, edges in edges_a.items()}
     fit = fit_edges(edges_a, edges_b)
-    assert fit.lock == pytest.approx(0.0002, rel=0.05)
+    # White edge noise reads high, never low
+    assert 0.0002 <= fit.lock <= 0.0002 * 1.1
 
 
 def test_a_record_too_short_for_one_beat_fails():
@@ -222,7 +267,7 @@ def test_a_locked_pair_fails_as_a_short_record():
 
 def test_a_named_harmonic_that_aliases_is_refused():
     with pytest.raises(MeasureError, match="harmonic 30"):
-        fit_edges(*adler_edges(), harmonics=(1, 30))
+        fit_edges(*adler_edges(kinds=1), harmonics=(1, 30))
 
 
 @pytest.mark.parametrize("harmonics", [(), (0,), (1.5,), (True,), (1, 1), ("15",)])
@@ -233,7 +278,7 @@ def test_garbled_harmonics_are_refused(harmonics):
 
 @pytest.mark.parametrize("damage", ["nan", "repeat", "few", "apart"])
 def test_garbled_edges_are_refused(damage):
-    edges_a, edges_b = adler_edges()
+    edges_a, edges_b = adler_edges(kinds=1)
     if damage == "nan":
         edges_a[30] = float("nan")
     elif damage == "repeat":

@@ -52,8 +52,12 @@ def adler_count(delta_mu, lock_range) -> float:
                          f"count falls below the guard")
     if abs(delta_mu) <= lock_range:
         raise RingsLocked(delta_mu, lock_range)
-    slip = math.sqrt((abs(delta_mu) - lock_range) * (abs(delta_mu) + lock_range))
-    return 1.0 / slip - math.copysign(1.0, delta_mu)
+    # Two roots, so that a tiny detuning does not underflow to a zero slip
+    slip = math.sqrt(abs(delta_mu) - lock_range) * math.sqrt(abs(delta_mu) + lock_range)
+    count = 1.0 / slip - math.copysign(1.0, delta_mu)
+    if not math.isfinite(count):
+        raise ModelError(f"delta_mu: {delta_mu} gives no finite count")
+    return count
 
 
 def printed_count(delta_mu, lock_range) -> tuple[float, str | None]:

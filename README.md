@@ -7,9 +7,11 @@ calibration loop, with SPICE, GDS and LEF views drawn from one cell object.
 The SKY130 ring pair `bfd_osc` (two rings with 6-bit trim banks, each fed
 through its own supply filter, inside one guard ring, described in
 `doc/osc.rst`), its trim bench (`benches/trim.py`, described in
-`doc/trim.rst`), the equation sizer of the ring (`bfd/sizing/`, described in
-`doc/sizing.rst`) and the statistical model of the count (`bfd/model/`,
-described in `doc/model.rst`) are built now.
+`doc/trim.rst`), its pulling bench (`benches/pulling.py`, described in
+`doc/pulling.rst`), the equation sizer of the ring (`bfd/sizing/`, described
+in `doc/sizing.rst`) and the statistical model of the count with the Adler
+count of the pulled pair (`bfd/model/`, described in `doc/model.rst`) are
+built now.
 The other cells of the block and the SG13G2 port are listed as open rows in
 `signoff/pending`.
 
@@ -23,6 +25,8 @@ The other cells of the block and the SG13G2 port are listed as open rows in
 | `make trim-sweep` | Long form of the trim bench, outside CI: all 64 codes of each ring alone at `TRIM_CORNER` (default `tt`), compared step by step with the short form that the sign-off runs; writes `doc/runs/trim_sweep_CORNER.txt` |
 | `make trim-timestep` | The trim bench's short form at half its time step against the short form, outside CI; writes `doc/runs/trim_timestep_CORNER.txt` |
 | `make trim-coarse` | The trim bench's short form at twice its time step against the short form, outside CI; writes `doc/runs/trim_coarse_CORNER.txt` |
+| `make full-beat` | Long form of the pulling bench, outside CI: one whole beat of the pair at tt at the first pointer whose Adler count reaches `FULL_COUNT` (default 272; `FULL_NEAREST=--nearest` takes the pointer whose count lies nearest it), its count against the Adler count of the short form; writes `doc/runs/full_beat_tt_COUNT.txt` |
+| `make pulling-timestep` | The pulling bench's short form at half its time step against the short form at `PULL_CORNER` (default `tt`), outside CI; writes `doc/runs/pulling_timestep_CORNER.txt` |
 | `bfd model` | Prints the count model beside the published figures of the reference paper; with `--delta-mu` and `--sigma`, the count statistics of one operating point |
 
 `.ci/run` installs what it uses and calls `make check` on a clean clone.
