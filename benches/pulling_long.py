@@ -148,9 +148,9 @@ def full_beat(short: dict, models: dict, environment: dict, work: Path, threshol
     if again:
         try:
             earlier = json.loads((work / "facts.json").read_text())
-            delay = float(earlier["delay_s"])
-            if earlier["codes"] != list(codes) or earlier["periods"] != periods:
-                raise ValueError("other codes or record")
+            delay, periods = float(earlier["delay_s"]), int(earlier["periods"])
+            if earlier["codes"] != list(codes):
+                raise ValueError("other codes")
         except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
             raise MeasureError(f"{work / 'facts.json'}: no earlier full beat ({error})") from None
         start_a, start_b, pilot_a, pilot_b = pulling.pilot_figures(work, supply)

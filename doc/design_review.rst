@@ -727,3 +727,129 @@ with the fix made and the test or run that covers it.
      - None in the bench. The time-step check also runs at ff_hot.
      - The time-step check at ff_hot and the run at 20 ps there (section 4
        of "Trim bench of bfd_osc"), reports committed.
+
+7 Review of the pulling bench and the changes C13 to C15
+--------------------------------------------------------
+
+The pulling bench, the Adler count and the changes C13 to C15 of "Changes to
+the plan" were given to one reviewer who had no part in them and saw the
+requirements (the issue that asks for the bench and the locked
+specification), the plan, its earlier review, the changes and the bench's
+document, with the fit and the Adler count as objects to run. It ran no
+ngspice. It built synthetic ring pairs, integrated Adler's equation with the
+coupling split between the rings, and fed their edges to the fit. The
+findings are listed below with the fix made and the test or run that covers
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The fit of harmonics 1, 2, 15, 30 and 45 alone misses a pull on any
+       other harmonic. The first stage of each ring is a NAND2, so the pull
+       has a part on every harmonic. A comb of fifteen bumps with one bump
+       15 % larger and a true peak of 0.060 % read 0.043 %, with one bump
+       30 % larger 0.035 %, and a pull of 0.08 % on the 14th, 16th, 44th or
+       46th harmonic read 0.012 to 0.014 %, with residuals no larger than the
+       bench's.
+     - high
+     - The fit takes every harmonic from the 1st to the count less four,
+       and the 90th at most (C14). The review's cases then read within
+       0.5 % of the truth. At a count near 50 the figure becomes an upper
+       bound (P3).
+     - test_a_pull_off_the_stage_harmonics_is_caught (3rd, 14th, 16th and
+       44th at 0.8 and 1.2 times the limit) and
+       test_a_comb_with_one_odd_stage_is_caught. The full beat at tt found
+       no harmonic above the 45th larger than 0.0003 %.
+   * - P2
+     - An error of the edge times that follows the beat phase, such as the
+       simulator's shared time step can make, reads as pull and leaves no
+       residual: 576 fs at the 45th harmonic read as the whole limit at tt.
+       The bench had no floor and no half-step run.
+     - medium
+     - A floor study runs each ring in its own bfd_osc on its own ideal
+       source with the same step and fit, and the short form was run at
+       10 ps at ss_cold and ff_hot.
+     - Floor 0.0071 % at ss_cold and 0.0039 % at ff_hot
+       (``doc/runs/pulling_floor_CORNER.txt``). At 10 ps the lock range
+       moved by +0.0015 and +0.0048 % points, past a tenth of the row's
+       margin, and stays within the limit; listed as
+       plan:miss:pulling_timestep ("Pulling bench of bfd_osc", section 6).
+   * - P3
+     - At a count near 50, products of one ring's stage harmonics with the
+       other ring's own first harmonic fall on beat harmonics count − 15,
+       count − 30 and count − 45, and in a record of 1.2 beats cannot be
+       told from pull. C14 also named the wrong aliases of the 45th
+       harmonic (the 1st, 6th and 14th at the three corners, not the 2nd to
+       the 7th).
+     - medium
+     - The short form keeps these terms, so its figure is an upper bound,
+       and the full beat at a count of 272, where they turn far from any
+       fitted harmonic, is its reference. C14 corrected.
+     - ``make full-beat``: at tt the short form's 35th to 37th harmonics
+       (up to 0.0088 %) read 0.0001 % or less in the full beat, the
+       harmonics of the pull agree within 0.0002 % points, and the short
+       form's lock range is 1.65 times the full beat's.
+   * - P4
+     - The full-beat count against the Adler count within 5 % cannot catch a
+       wrong lock range: at Δμ = 1/273 a 5 % change of the count needs K =
+       0.11 %, and lock ranges of 0.035 and 0.060 % give counts under 1 %
+       apart.
+     - medium
+     - The full beat is fitted as well, and its report lists its lock range
+       and harmonics beside the short form's.
+     - ``doc/runs/full_beat_tt_272.txt``.
+   * - P5
+     - The Adler count is exact for a pull on one harmonic. At K = 0.05 %
+       and Δμ = 0.249 % other shapes of G move the count by −6.5 to +3.1,
+       and at K = 0.1 % by −29 to +14.5.
+     - low
+     - None in this bench; the count stays the plan's. At the lock range
+       measured on the full beat (0.022 %) the error scales to about a
+       fifth of these. The calibration and drift benches may take the count
+       as the mean of 1/(s + G) over the fitted coupling.
+     - Open, for the calibration bench (plan:review:P5 in signoff/pending).
+   * - P6
+     - C13's reasoning said ring A completes 1 − |Δμ| cycles a period of
+       ring B, where it completes 1/(1 + |Δμ|); the result stood. A detuning
+       of 1e-300 raised a division by zero, not a refusal.
+     - low
+     - C13's text corrected. The Adler count takes two square roots and
+       refuses a detuning that gives no finite count.
+     - test_a_tiny_detuning_gives_a_count_or_a_clear_refusal.
+   * - P7
+     - The bench's count figure is usually empty, because a record of 1.15
+       beats holds a whole count for one start phase in five.
+     - low
+     - The bench's document says so. The full beat places its record's
+       start five periods before a beat.
+     - "Pulling bench of bfd_osc", section 5; the full beat held one count.
+   * - P8
+     - The stand-in load is not shown to bound K from above. K follows the
+       load current's parts near the 15th and 45th harmonics of ring B, not
+       its charge, and osc_b drives one NAND2 input where the core will
+       drive clk_b.
+     - low
+     - None yet. The load's charge is the plan's bound until bfd_logic is
+       measured, and the pulling bench on bfd_core repeats the measurement
+       with the real logic.
+     - Open (plan:review:P8 in signoff/pending).
+
+The reviewer found these parts sound, each run on synthetic pairs: a pull
+split in any proportion between the rings reads the same lock range; the
+cross harmonics take out edge motion of up to 7e-4 cycles in the other
+ring's own phase and do not absorb a real pull, also with unevenly spread
+edges; a slow drift of a ring's period reads high, never low; a record of
+1.02 predicted beats fails; white edge noise reads high; C13's sign rule
+lies within 0.11 counts of the exact form for both signs from 200 to 516
+counts at K up to 0.05 %; garbled inputs to the Adler count are refused;
+and the fitted detuning is the Δμ of section 1.3 of the plan. It reasoned,
+without running them, that C15 and the stand-in's hand figures hold and that
+the 2.5 % change of frequency between the bench's codes and the working
+codes does not move K noticeably.

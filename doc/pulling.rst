@@ -140,41 +140,67 @@ the record, a missing waveform or a failed run fails the bench.
 ------------------------------
 
 The three corners were run by ``signoff sim signoff/bfd_sky130.toml pulling``
-with the decks of commit 32268a2. The tt and ff_hot runs were made before the
-fit took in the cross harmonics of section 3, and their waveforms were fitted
-again by ``python3 benches/pulling.py --again FOLDER`` with that commit's fit.
-The results are listed below.
+with the decks of commit 32268a2, and their waveforms were fitted again with
+the fit of commit 901fdd1 (``python3 benches/pulling.py --again FOLDER``, or
+the same re-fit inside the long forms), which is the fit that CI runs. The
+results are listed below. The strongest harmonic other than the 15th is
+named with its pull.
 
 ============================== =========== =========== ===========
 Figure                         tt          ss_cold     ff_hot
 ============================== =========== =========== ===========
-lock_pct (limit 0.05)          0.01446     0.01985     0.01078
+lock_pct (limit 0.05)          0.03587     0.03775     0.02594
 detuning_alone_pct             1.91872     1.66572     2.12273
-detuning_fit_pct               1.90952     1.65668     2.11932
-pull_h1_pct                    0.00308     0.00429     0.00175
-pull_h2_pct                    0.00066     0.00158     0.00069
-pull_h15_pct                   0.00958     0.01520     0.00508
-pull_h30_pct                   0.00172     0.00139     0.00275
-pull_h45_pct                   0.00132     0.00290     0.00260
-residual_cycles                6.0e-5      7.1e-5      5.7e-5
+detuning_fit_pct               1.90958     1.65681     2.11931
+pull_h1_pct                    0.00298     0.00405     0.00175
+pull_h15_pct                   0.00911     0.01540     0.00477
+Strongest other harmonic       36: 0.00876 44: 0.00835 31: 0.00699
+Harmonics fitted               47          55          42
+residual_cycles                4.2e-5      2.7e-5      4.4e-5
 beats                          1.178       1.185       1.205
-adler_count                    51.12       59.04       46.11
+adler_count                    51.13       59.05       46.11
 standin_ma                     0.344       0.221       0.453
 ============================== =========== =========== ===========
 
-The row is met at every corner with a margin of 2.5 to 4.6 times, and the pull
-sits on the 15th harmonic, once for every stage transition, as in the probe
-of the plan (section 1.5). The figures lie 2 to 4 times above the plan's
-budget of 0.005 % (section 1.6), which was drawn from a probe without the
-logic's load, the guard ring and the shared substrate. The detuning fitted to
-the pair lies 0.003 to 0.009 % points below the detuning of the rings alone.
-In Adler's model the fitted slip is the free-running one, so that difference
-is a static effect of running both rings and the load at once (a larger drop
-at the pins, on rings at different codes), which the bench does not
-separate. No complete count fell inside the
-records, which hold 1.18 to 1.21 beats from an arbitrary phase.
+The row is met at every corner, with the figure at 0.52 to 0.76 of the limit.
+The strongest harmonics after the 15th lie at count − 15 at every corner
+(36, 44 and 31), where the cross-terms of section 3 fall, and the full beat
+at tt shows them to be no pull (section 8). The genuine lock range at tt is
+about 0.022 %, 4.3 times the plan's budget of 0.005 % (section 1.6), which
+was drawn from a probe without the logic's load, the guard ring and the
+shared substrate.
 
-6 Decoupling
+The detuning fitted to the pair lies 0.003 to 0.009 % points below the
+detuning of the rings alone. In Adler's model the fitted slip is the
+free-running one, so that difference is a static effect of running both rings
+and the load at once (a larger drop at the pins, on rings at different
+codes), which the bench does not separate. It matters to the count (section
+8). No complete count fell inside the records, which hold 1.18 to 1.21 beats
+from a start phase that the deck fixes.
+
+6 Time step and the simulator's floor
+-------------------------------------
+
+The short form was run at 10 ps at ss_cold and ff_hot (``make
+pulling-timestep PULL_CORNER=CORNER``, reports
+``doc/runs/pulling_timestep_CORNER.txt``). The lock range, the peak of the
+summed harmonics, moved by +0.0015 % points at ss_cold and +0.0048 % points at
+ff_hot, past the tenth of the row's margin that the check allows (0.0012 and
+0.0024 % points). The largest move of a single harmonic was 0.0010 % points
+at ss_cold (the 15th) and 0.0028 % points at ff_hot (the 31st, a cross-term
+at count − 15). At 10 ps
+the figures are 0.0393 and 0.0308 %, still within the limit. The bench stays
+at 20 ps, and the miss is listed in signoff/pending as plan:miss:pulling_timestep.
+A run at 10 ps would cost about 1.5 times as much, and its longest single run,
+at ss_cold, would take about 28 minutes of the 60 that CI may take.
+
+The floor study (``studies/pulling/floor.py``, reports
+``doc/runs/pulling_floor_CORNER.txt``) runs ring A in one bfd_osc and ring B
+in another, each on its own ideal source, with the same codes, step and fit,
+so that only the simulator's shared time step couples them. At ss_cold it
+read 0.0071 %, against 0.0378 % for the pair.
+
+7 Decoupling
 ------------
 
 The decoupling study (``studies/pulling/decoupling.py``, report
@@ -185,23 +211,76 @@ kept), which ``signoff sim`` refused as no extraction of the cell and which
 was run through the bench's script by hand. The area budget of bfd_osc was
 taken as 12,000 um2, an estimate that leaves 6,000 um2 of the core_area row
 for the logic and 2,000 um2 for routing, so 8 rows (11,493 um2) is the
-largest size. Its results, all fitted with the fit of commit 32268a2, are
-listed below.
+largest size. Its results, fitted with the fit that CI runs, are listed
+below.
 
 =========== ============ ============== ========== ==========
 Decoupling  Area (um2)   C a ring (pF)  lock_pct   pull_h15
 =========== ============ ============== ========== ==========
-none        7,607        0              0.06978    0.05178
-2 rows      5,665        5.33           0.02454    0.02121
-4 rows      7,607        10.66          0.01446    0.00958
-6 rows      9,550        15.98          0.01068    0.00591
-8 rows      11,493       21.31          0.00984    0.00405
+none        7,607        0              0.18103    0.05194
+2 rows      5,665        5.33           0.05197    0.02063
+4 rows      7,607        10.66          0.03587    0.00911
+6 rows      9,550        15.98          0.02929    0.00560
+8 rows      11,493       21.31          0.02941    0.00391
 =========== ============ ============== ========== ==========
 
-Without decoupling the row fails at tt. Each doubling of the capacitor about
-halves the 15th-harmonic pull, while the 1st harmonic, which the stand-in
-load drives from the pins, falls only from 0.0046 to 0.0025 %. The nominal
-4 rows are kept: they meet the row at every corner with a margin of at least
-2.5 times, and 8 rows would add 3,886 um2 and about 21 pF of gate for a lock
-range only 1.5 times smaller at tt. The lock range is thus met, and the study
-is recorded here, not as an attempt at an unmet row.
+Without decoupling, and with 2 rows, the row fails at tt. Each doubling of
+the capacitor about halves the 15th-harmonic pull, while the 1st harmonic,
+which the stand-in load drives from the pins, falls only from 0.0042 to
+0.0024 %. Above 6 rows the figure no longer falls, because the cross-terms
+at count − 15 that the short form cannot separate dominate it. The nominal
+4 rows are kept: they meet the row at every corner, and 8 rows would add
+3,886 um2 and about 21 pF of gate to the pair for a figure no smaller. The lock range is
+thus met, and the study is recorded here, not as an attempt at an unmet row.
+
+8 Full beat
+-----------
+
+``make full-beat`` runs one whole beat of the pair at tt with the stand-in
+load through the source model, at the first pointer whose Adler count (from
+the trim model of the trim short form and the lock range of the pulling short
+form, both at tt) reaches the lock threshold of 272: pointer 54, ring A at
+code 54 and ring B at code 63. A reference run to the start of the record
+gives ring A's phase there, and ring B's restart is delayed so that the
+record starts five periods before a beat and holds one whole count. The
+report is ``doc/runs/full_beat_tt_272.txt``; its run took 2,246
+core-seconds on commit 32268a2, and its waveforms were fitted again with the
+fit that CI runs. Its figures are listed below.
+
+================================================ ==========
+Figure                                           Value
+================================================ ==========
+Detuning alone (%)                               0.36924
+Detuning fitted to the pair (%)                  0.36169
+Lock range of the short form at tt (%)           0.03587
+Lock range fitted to the full beat (%)           0.02169
+Adler count, detuning alone, short-form K        271.12
+Count of the full beat                           276
+================================================ ==========
+
+The count of the full beat lies 1.8 % above the Adler count, within the 5 %
+that the check allows. The difference is the static offset of section 5:
+with the detuning fitted to the pair and the full beat's lock range, the
+Adler count is 276.0. The
+calibration and drift benches, which take their counts from readings of the
+rings, must therefore read the detuning with both rings and the load
+running, or carry that offset.
+
+The full beat also holds the fit to a second simulation. At a count of 276
+every harmonic to the 90th is resolved and the cross-terms turn far from any
+fitted harmonic. Harmonics 1, 2, 3, 13, 15, 16 and 30 agree with the short
+form within 0.0002 % points, while the short form's 35th, 36th and 37th
+(0.0037, 0.0088 and 0.0064 %) read 0.0001 % or less in the full beat. No
+harmonic above the 45th exceeds 0.0003 %. The short form's lock range is
+thus 1.65 times the full beat's at tt, an upper bound as section 3 expects.
+
+9 Cost
+------
+
+The short form costs 676 to 1,227 core-seconds a corner, about 45
+core-minutes for three corners against the 12 that the plan allots, and it
+stands open as plan:budget:pulling ("Flow costs of the SKY130 block",
+section 3). The long forms ran outside CI: the time-step check 1,567
+core-seconds at ss_cold and 1,032 at ff_hot, the floor 1,730 at ss_cold, the
+full beat 2,246 at tt and the decoupling study 4,469 for its five sizes, each
+given in its report.
