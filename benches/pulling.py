@@ -17,6 +17,7 @@ from pathlib import Path
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from bfd.decks import SOURCE_MODEL, opening, transient  # noqa: E402
 from bfd.measure import MeasureError, command_environment, read_wrdata, rising_edges  # noqa: E402
 from bfd.model.pulled import printed_count  # noqa: E402
 from bfd.pulling import ShortRecord, fit_edges, sampled_counts  # noqa: E402
@@ -38,12 +39,6 @@ SHOWN         = (1, 2, 15, 30, 45)    # beat harmonics printed by name
 LOAD_CAP      = "1.1p"          # stand-in for the logic's charge on ring B's edges
 READINGS      = "pulling_readings.json"
 OUTPUTS       = ["v(osc_a)", "v(osc_b)", "i(vload)"]
-
-SUPPLY = """Vsup   supply  0       {vdd}
-Rvdd   supply  vdd_in  2.5
-Lvdd   vdd_in  vdd     0.5n
-Rvss   vss     vss_in  2.5
-Lvss   vss_in  0       0.5n"""
 
 # NAND of osc_b and the load's enable, then two inverters into the
 # capacitor. The load is off while a ring is read alone, so that both rings
@@ -96,10 +91,6 @@ def dut() -> str:
     return "Xdut enable_a enable_b " + " ".join(codes) + " osc_a osc_b vdd vss bfd_osc"
 
 
-def stop_ns(stop: float) -> str:
-    return f"{(math.ceil(stop * 1e12) + 1) / 1e3:.3f}n"
-
-
 def stage_nodes(netlist: str) -> list[int]:
     """Numbers of the stage nodes (a_n1, b_n1, ...) that both rings of the
     netlist name."""
@@ -122,11 +113,8 @@ def node_vectors(nodes: list[int]) -> list[str]:
 def deck(title: str, header: str, netlist: str, enables: dict[str, str], codes: tuple[int, int],
          step: str, stop: float, data: str, vectors: list[str]) -> str:
     return "\n".join([
-        f"* {title}",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        SUPPLY,
+        *opening(title, header, netlist),
+        *SOURCE_MODEL,
         *(f"Ven{name}  {name}  0       {source}" for name, source in enables.items()),
         *code_sources(*codes),
         "",
@@ -134,17 +122,7 @@ def deck(title: str, header: str, netlist: str, enables: dict[str, str], codes: 
         "",
         STAND_IN,
         "",
-        ".control",
-        "set num_threads = 1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt = 12",
-        f"save {' '.join(vectors)}",
-        f"tran {step} {stop_ns(stop)} 0 {step}",
-        f"wrdata {data} {' '.join(vectors)}",
-        ".endc",
-        ".end",
-        "",
+        *transient(step, stop, data, vectors, save=True),
     ])
 
 

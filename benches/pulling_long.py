@@ -22,7 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pulling  # noqa: E402
 from trim_long import run_environment, scaled  # noqa: E402
 
-from bfd.measure import MeasureError  # noqa: E402
+from bfd.measure import MeasureError, write_text_report  # noqa: E402
 from bfd.model.pulled import printed_count  # noqa: E402
 from bfd.spec import load_spec  # noqa: E402
 from bfd.trim import BITS, SHORT_CODES, fit_model  # noqa: E402
@@ -346,9 +346,7 @@ def main(argv: list[str] | None = None) -> int:
             f"Long runs: {run['wall_s']:.0f} s of wall time and {run['core_s']:.0f} "
             f"core-seconds.",
             ""] + body
-    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.report).write_text("\n".join(text) + "\n")
-    print("\n".join(text))
+    write_text_report(args.report, text)
     return 0
 
 

@@ -5,13 +5,13 @@
 
 import argparse
 import json
-import math
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from bfd.decks import SOURCE_MODEL, opening, transient  # noqa: E402
 from bfd.measure import (MeasureError, command_environment, read_wrdata,  # noqa: E402
                          rising_edges)
 from bfd.trim import (ALL_CODES, BITS, SHORT_CODES, RingStalled, bit_points,  # noqa: E402
@@ -31,12 +31,7 @@ SPARE_LEAST  = 0.1e-9         # s, the same at the least
 RESIDUAL     = 0.25           # of the least step
 READINGS     = "trim_readings.json"
 
-SUPPLY = """Vsup   supply  0       {vdd}
-Rvdd   supply  vdd_in  2.5
-Lvdd   vdd_in  vdd     0.5n
-Rvss   vss     vss_in  2.5
-Lvss   vss_in  0       0.5n
-Ven    enable  0       pwl(0 0 1n 0 1.1n {vdd})"""
+ENABLE = "Ven    enable  0       pwl(0 0 1n 0 1.1n {vdd})"
 
 
 # ---------------------------------------------------------------------------
@@ -51,34 +46,17 @@ def instance(ring: str, codes: list[str]) -> str:
     return "Xdut " + " ".join(enables + code_a + code_b) + " osc_a osc_b vdd vss bfd_osc"
 
 
-def stop_ns(stop: float) -> str:
-    """The run's stop time in ns, rounded up to a whole ps and one ps more,
-    so the record always covers the schedule."""
-    return f"{(math.ceil(stop * 1e12) + 1) / 1e3:.3f}n"
-
-
 def deck(title: str, header: str, netlist: str, sources: list[str], dut: str, step: str,
          stop: float, data: str, vectors: str) -> str:
     return "\n".join([
-        f"* {title}",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        SUPPLY,
+        *opening(title, header, netlist),
+        *SOURCE_MODEL,
+        ENABLE,
         *sources,
         "",
         dut,
         "",
-        ".control",
-        "set num_threads = 1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt = 12",
-        f"tran {step} {stop_ns(stop)} 0 {step}",
-        f"wrdata {data} {vectors}",
-        ".endc",
-        ".end",
-        "",
+        *transient(step, stop, data, vectors.split()),
     ])
 
 

@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trim  # noqa: E402
 
-from bfd.measure import MeasureError  # noqa: E402
+from bfd.measure import MeasureError, write_text_report  # noqa: E402
 from bfd.trim import (ALL_CODES, SHORT_CODES, largest_difference, least_step_pct,  # noqa: E402
                       measured_steps_pct, residuals_pct, steps_pct)
 
@@ -200,9 +200,7 @@ def main(argv: list[str] | None = None) -> int:
             f"Long runs: {run['wall_s']:.0f} s of wall time and {run['core_s']:.0f} "
             f"core-seconds.",
             ""] + body
-    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.report).write_text("\n".join(text) + "\n")
-    print("\n".join(text))
+    write_text_report(args.report, text)
     return 0
 
 

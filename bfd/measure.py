@@ -267,3 +267,11 @@ def report(script: str, figures) -> int:
     for name, value in values:
         print(f"{name} = {value:.3f}")
     return 0
+
+
+def write_text_report(path: str | Path, lines: list[str]) -> None:
+    """Write a long form's report and print it."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))

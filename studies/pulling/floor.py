@@ -21,7 +21,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pulling  # noqa: E402
 from trim_long import run_environment  # noqa: E402
 
-from bfd.measure import MeasureError  # noqa: E402
+from bfd.decks import opening, transient  # noqa: E402
+from bfd.measure import MeasureError, write_text_report  # noqa: E402
 from bfd.pulling import fit_edges  # noqa: E402
 from bfd.trim import BITS  # noqa: E402
 
@@ -42,10 +43,8 @@ def floor_deck(header: str, netlist: str, codes: tuple[int, int], nodes: list[in
     bits = {ring: [f"code_{ring}{b}" for b in range(BITS)] for ring in "ab"}
     idle = ["0"] * BITS
     lines = [
-        "* pulling floor -- each ring in its own bfd_osc on its own ideal supply",
-        f".include {header}",
-        f".include {netlist}",
-        "",
+        *opening("pulling floor -- each ring in its own bfd_osc on its own ideal supply",
+                 header, netlist),
         "Vsa    vdd_a   0       {vdd}",
         "Vsb    vdd_b   0       {vdd}",
         "Ven    enable  0       pwl(0 0 1n 0 1.05n {vdd})",
@@ -53,17 +52,7 @@ def floor_deck(header: str, netlist: str, codes: tuple[int, int], nodes: list[in
         "Xa enable 0 " + " ".join(bits["a"] + idle) + " out_a idle_a vdd_a 0 bfd_osc",
         "Xb 0 enable " + " ".join(idle + bits["b"]) + " idle_b out_b vdd_b 0 bfd_osc",
         "",
-        ".control",
-        "set num_threads = 1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt = 12",
-        f"save {' '.join(vectors)}",
-        f"tran {step} {pulling.stop_ns(stop)} 0 {step}",
-        f"wrdata floor.txt {' '.join(vectors)}",
-        ".endc",
-        ".end",
-        "",
+        *transient(step, stop, "floor.txt", vectors, save=True),
     ]
     return "\n".join(lines), vectors
 
@@ -151,9 +140,7 @@ def main(argv: list[str] | None = None) -> int:
               for h in sorted(shown)]
     lines += ["", "The lock range on separate supplies is the part of the short form's "
                   "figure that the simulator's shared time step alone makes."]
-    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.report).write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    write_text_report(args.report, lines)
     return 0
 
 
