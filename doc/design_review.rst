@@ -776,7 +776,7 @@ each.
      - A floor study runs each ring in its own bfd_osc on its own ideal
        source with the same step and fit, and the short form was run at
        10 ps at ss_cold and ff_hot.
-     - Floor 0.0071 % at ss_cold and 0.0039 % at ff_hot
+     - Floor 0.0011 % at tt, 0.0071 % at ss_cold and 0.0039 % at ff_hot
        (``doc/runs/pulling_floor_CORNER.txt``). At 10 ps the lock range
        moved by +0.0015 and +0.0048 % points, past a tenth of the row's
        margin, and stays within the limit; listed as

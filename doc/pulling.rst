@@ -197,8 +197,10 @@ at ss_cold, would take about 28 minutes of the 60 that CI may take.
 The floor study (``studies/pulling/floor.py``, reports
 ``doc/runs/pulling_floor_CORNER.txt``) runs ring A in one bfd_osc and ring B
 in another, each on its own ideal source, with the same codes, step and fit,
-so that only the simulator's shared time step couples them. At ss_cold it
-read 0.0071 %, against 0.0378 % for the pair.
+so that only the simulator's shared time step couples them. It read
+0.0011 % at tt, 0.0071 % at ss_cold and 0.0039 % at ff_hot, against 0.0359,
+0.0378 and 0.0259 % for the pair, so the numerical part of the figure is a
+fifth of it at most.
 
 7 Decoupling
 ------------
@@ -280,7 +282,7 @@ thus 1.65 times the full beat's at tt, an upper bound as section 3 expects.
 The short form costs 676 to 1,227 core-seconds a corner, about 45
 core-minutes for three corners against the 12 that the plan allots, and it
 stands open as plan:budget:pulling ("Flow costs of the SKY130 block",
-section 3). The long forms ran outside CI: the time-step check 1,567
-core-seconds at ss_cold and 1,032 at ff_hot, the floor 1,730 at ss_cold, the
-full beat 2,246 at tt and the decoupling study 4,469 for its five sizes, each
-given in its report.
+section 3). The long forms ran outside CI, each with its cost in its report:
+the time-step check took 1,567 core-seconds at ss_cold and 1,032 at ff_hot,
+the full beat 2,246 at tt, the floor 1,049 at tt, 1,730 at ss_cold and 875 at
+ff_hot, and the decoupling study 4,469 for its five sizes.
