@@ -28,7 +28,7 @@ from bfd.spec import load_spec  # noqa: E402
 from bfd.trim import BITS, SHORT_CODES, fit_model  # noqa: E402
 
 LEAD       = 5                  # B periods from the record's start to the first beat
-SPAN       = 1.04               # predicted counts a record holds after the lead
+SPAN       = 1.04               # predicted counts a record holds after LEAD
 AGREEMENT  = 0.05               # full-beat count against the Adler count
 TOLERANCE  = 0.1                # of the lock_range margin
 POINTERS   = 127

@@ -579,9 +579,11 @@ covers each. Steps are those of the plan's order of work (section 10).
        10.66 pF from the gate oxide, and the extracted
        one 36.9 ohm and 11.2 pF, with 8.8 ohm of wiring between the ring and
        its decoupling ("bfd_osc: ring oscillator pair with filtered
-       supplies", section 5). The lock_range row at every corner, the
-       stand-in load and the full-beat make target are not covered yet
-       (step 5, bfd_sky130:spec:lock_range and plan:case:3).
+       supplies", section 5). The pulling bench measures the lock_range row
+       at every corner with the stand-in load, 0.026 to 0.038 % as an upper
+       bound, and the full beat at tt gives 0.022 % ("Pulling bench of
+       bfd_osc", sections 5 and 8). The repetition on bfd_core is not
+       covered yet (plan:case:3 and plan:review:P8).
    * - R13
      - The drift budget left out the step's own factors. With m = -0.25 %,
        s = 0.04 % and K = 0.02 % the loop locks at p = 48 (count 285) and

@@ -44,9 +44,9 @@ running beside ring B alone, its drop of about 1.7 mV at tt would move ring
 B's reading against ring A's by an estimated 0.15 % of the period ("Changes
 to the plan", C15).
 
-Its mean current over the record is printed as standin_ma. By hand, 1.1 pF
-switched once a period of ring B draws C·VDD·f, 0.309 mA at tt (1.8 V,
-156.2 MHz) and 0.392 mA at ff_hot (1.98 V, 180.0 MHz). The bench measured
+Its mean current over the record is printed as standin_ma. The hand
+calculation C·VDD·f for 1.1 pF switched once a period of ring B gives
+0.309 mA at tt (1.8 V, 156.2 MHz) and 0.392 mA at ff_hot (1.98 V, 180.0 MHz). The bench measured
 0.344 and 0.453 mA, 11 and 16 % more, which is the switched capacitance of
 the inverters themselves and their short-circuit current. At ff_hot the load
 thus draws the 0.45 mA of the budget.
@@ -210,7 +210,7 @@ The decoupling study (``studies/pulling/decoupling.py``, report
 2, 4, 6 and 8 rows of decoupling a ring, each extracted and reduced, and on
 the nominal netlist with its 160 decoupling devices deleted (the wiring
 kept), which ``signoff sim`` refused as no extraction of the cell and which
-was run through the bench's script by hand. The area budget of bfd_osc was
+was run through the bench's script directly, outside the sign-off. The area budget of bfd_osc was
 taken as 12,000 um2, an estimate that leaves 6,000 um2 of the core_area row
 for the logic and 2,000 um2 for routing, so 8 rows (11,493 um2) is the
 largest size. Its results, fitted with the fit that CI runs, are listed

@@ -303,7 +303,7 @@ def signoff_run(size: dict) -> dict:
 
 
 def direct_run(size: dict, nominal: Future) -> dict:
-    """The bench script run by hand, with the header and start-up file of
+    """The bench script run directly, with the header and start-up file of
     the nominal size's sign-off run, for a netlist that signoff refuses."""
     nominal.result()
     source = run_folder(f"decap_{label(NOMINAL_ROWS)}")
@@ -325,7 +325,7 @@ def direct_run(size: dict, nominal: Future) -> dict:
                             SPICE_USERINIT_DIR=str(userinit))
     run = timed(["python3", "benches/pulling.py"], WORK / size["label"] / "bench.log",
                 variables)
-    return bench_result(folder, run, "benches/pulling.py by hand")
+    return bench_result(folder, run, "benches/pulling.py directly")
 
 
 def none_run(size: dict, nominal: Future) -> dict:
@@ -544,7 +544,7 @@ def report_lines(saved: dict) -> list[str]:
     none = next((size for size in sizes if size["rows"] == 0), None)
     if none and "refused" in none.get("bench", {}):
         lines.append("signoff sim refused that netlist as no extraction of the cell, so "
-                     "benches/pulling.py was run on it by hand, with the header and start-up "
+                     "benches/pulling.py was run on it directly, with the header and start-up "
                      f"file of the {NOMINAL_ROWS}-row run.")
     lines += [
         f"Gate area and capacitance are those of one ring; the capacitance is the gate area "
