@@ -24,8 +24,9 @@ The filter keeps the supply current of one ring at the harmonics of its
 stage transitions (the 15th harmonic lies near 2.4 GHz at the typical corner)
 away from the other ring, which the rings' shared impedance would otherwise
 turn into injection pulling. The lock range that remains is the lock_range
-row of the specification and is measured by the pulling bench, which is not
-built yet.
+row of the specification and is measured by the pulling bench ("Pulling bench
+of bfd_osc"): 0.026 to 0.038 % at the three corners as an upper bound, and
+0.022 % at tt on one whole beat.
 
 2 Ports
 -------
@@ -147,8 +148,9 @@ The ring therefore sees its decoupling through about 8.8 ohm of wiring, and
 the vdd pin through about 30 ohm of resistor and wiring. At 0.52 mA for both
 rings at tt the drop to each ring is about 8 mV, and 10 mV at ff_hot, somewhat
 above the 7 mV that the plan expects of a 20 ohm filter. The larger series resistance lowers the
-coupling between the rings, and the pulling bench will show whether the
-decoupling's wiring must be cut.
+coupling between the rings. The pulling bench meets its row with this
+wiring, and its decoupling study ("Pulling bench of bfd_osc", section 7)
+shows that halving the decoupling would not.
 
 6 Measured results
 ------------------
