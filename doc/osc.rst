@@ -150,7 +150,7 @@ rings at tt the drop to each ring is about 8 mV, and 10 mV at ff_hot, somewhat
 above the 7 mV that the plan expects of a 20 ohm filter. The larger series resistance lowers the
 coupling between the rings. The pulling bench meets its row with this
 wiring, and its decoupling study ("Pulling bench of bfd_osc", section 7)
-shows that halving the decoupling would not.
+shows that with half the decoupling the short form no longer meets it.
 
 6 Measured results
 ------------------
