@@ -226,7 +226,12 @@ case 1 in place, so that each shows its own fault.
        simulated with both rings on one supply through a realistic impedance,
        and CI fails outside 200 to 500. This runs on extracted bfd_osc in
        step 3 and on bfd_core in step 5.
-     - Not built yet (plan:case:3)
+     - Partly covered. On extracted bfd_osc ``make full-beat`` gave counts
+       of 276 at the lock threshold and 484 near 480, and the lock_range
+       row holds at every corner in CI ("Pulling bench of bfd_osc",
+       sections 5 and 8). The plan's third revision moved the full beat out
+       of CI (section 8), so CI fails on the lock_range row, not on the
+       full-beat count. The run on bfd_core is not built yet (plan:case:3).
    * - 4. cal_hold and track reach the pointer flops without synchronisers, so
        a release of cal_hold near a capture edge lets some pointer bits step
        while others hold.
@@ -485,8 +490,10 @@ test or run that covers each.
        lock at 300 slowed 12% by pulling (336) would read as no beat.
      - medium
      - Rule 9 now asks for a run that holds a count of 500.
-     - plan:case:3. A full-beat run with the pointer loaded for a count near
-       480 must pass.
+     - ``make full-beat FULL_COUNT=480 FULL_NEAREST=--nearest`` on
+       extracted bfd_osc held a count of 484 at pointer 58
+       (``doc/runs/full_beat_tt_480.txt``); the run on bfd_core stays open
+       as plan:case:3.
    * - 6
      - ngspice 45 runs no ``.noise`` under ``option klu``. It prints "Noise
        simulation is not (yet) supported with 'option KLU'" and exits with

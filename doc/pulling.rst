@@ -268,13 +268,22 @@ calibration and drift benches, which take their counts from readings of the
 rings, must therefore read the detuning with both rings and the load
 running, or carry that offset.
 
+A second full beat (``make full-beat FULL_COUNT=480 FULL_NEAREST=--nearest``,
+report ``doc/runs/full_beat_tt_480.txt``, 3,649 core-seconds on commit
+32268a2) ran at pointer 58, whose Adler count lies nearest 480, so that a run
+of the plan's full-beat rule holds a count near the top of the window. Its
+count was 484, 2.3 % above the Adler count of 472.95 from the detuning alone
+(0.21402 %, against 0.20647 % fitted to the pair), and its lock range
+0.02186 %. Both full beats thus stay in 200 to 500.
+
 The full beat also holds the fit to a second simulation. At a count of 276
 every harmonic to the 90th is resolved and the cross-terms turn far from any
 fitted harmonic. Harmonics 1, 2, 3, 13, 15, 16 and 30 agree with the short
 form within 0.0002 % points, while the short form's 35th, 36th and 37th
 (0.0037, 0.0088 and 0.0064 %) read 0.0001 % or less in the full beat. No
 harmonic above the 45th exceeds 0.0003 %. The short form's lock range is
-thus 1.65 times the full beat's at tt, an upper bound as section 3 expects.
+thus 1.65 times the full beat's at tt (1.64 times at pointer 58), an upper
+bound as section 3 expects.
 
 9 Cost
 ------
