@@ -288,10 +288,10 @@ bound as section 3 expects.
 9 Cost
 ------
 
-The short form costs 676 to 1,227 core-seconds a corner, about 45
-core-minutes for three corners against the 12 that the plan allots, and it
-stands open as plan:budget:pulling ("Flow costs of the SKY130 block",
-section 3). The long forms ran outside CI, each with its cost in its report:
-the time-step check took 1,567 core-seconds at ss_cold and 1,032 at ff_hot,
-the full beats 2,246 and 3,649 at tt, the floor 1,049 at tt, 1,730 at ss_cold and 875 at
-ff_hot, and the decoupling study 4,469 for its five sizes.
+The short form costs 676 to 1,227 core-seconds a corner, about 45 core-minutes
+for three corners against the 12 that the plan allots, and it stands open as
+plan:budget:pulling ("Flow costs of the SKY130 block", section 3). The long
+forms ran outside CI, each with its cost in its report: the time-step check
+took 1,567 core-seconds at ss_cold and 1,032 at ff_hot, the full beats 2,246
+and 3,649 at tt, the floor 1,049 at tt, 1,730 at ss_cold and 875 at ff_hot,
+and the decoupling study 4,469 for its five sizes.
