@@ -12,10 +12,6 @@ SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 export OPENBLAS_NUM_THREADS := 1
 
-# The bench scripts import NumPy, so the sign-off runs them with the
-# environment's python3 first on PATH
-WITH_VENV := PATH="$(CURDIR)/$(BIN):$$PATH"
-
 .PHONY: all build views reduced test pending model guard check clean \
         trim-short trim-sweep trim-timestep trim-coarse pulling-short full-beat \
         pulling-timestep
@@ -64,7 +60,7 @@ TRIM_CORNER ?= tt
 TRIM_SHORT  := build/signoff/bfd_sky130.sim.trim/spec/trim/$(TRIM_CORNER)
 
 trim-short: build reduced
-	$(WITH_VENV) $(SIGNOFF) sim signoff/bfd_sky130.toml trim --corner $(TRIM_CORNER)
+	$(SIGNOFF) sim signoff/bfd_sky130.toml trim --corner $(TRIM_CORNER)
 
 trim-sweep: trim-short
 	rm -rf build/trim/sweep_$(TRIM_CORNER)
@@ -92,7 +88,7 @@ PULL_CORNER ?= tt
 PULL_SHORT  := build/signoff/bfd_sky130.sim.pulling/spec/pulling/$(PULL_CORNER)
 
 pulling-short: build reduced
-	$(WITH_VENV) $(SIGNOFF) sim signoff/bfd_sky130.toml pulling --corner $(PULL_CORNER)
+	$(SIGNOFF) sim signoff/bfd_sky130.toml pulling --corner $(PULL_CORNER)
 
 # FULL_COUNT picks the pointer whose count first reaches it, by default the
 # lock threshold of the specification; FULL_NEAREST=--nearest picks the
@@ -101,8 +97,8 @@ FULL_COUNT   ?= 272
 FULL_NEAREST ?=
 
 full-beat: build reduced
-	$(WITH_VENV) $(SIGNOFF) sim signoff/bfd_sky130.toml trim --corner tt
-	$(WITH_VENV) $(SIGNOFF) sim signoff/bfd_sky130.toml pulling --corner tt
+	$(SIGNOFF) sim signoff/bfd_sky130.toml trim --corner tt
+	$(SIGNOFF) sim signoff/bfd_sky130.toml pulling --corner tt
 	rm -rf build/pulling/full_beat_$(FULL_COUNT)
 	$(BIN)/python benches/pulling_long.py full-beat \
 	    build/signoff/bfd_sky130.sim.pulling/spec/pulling/tt build/pulling/full_beat_$(FULL_COUNT) \
@@ -133,7 +129,7 @@ guard: build
 	$(BIN)/python -m bfd.checks.guard_ring build/sky130/bfd_osc.gds bfd_osc
 
 check: test build reduced pending model guard
-	for kit in $(KITS); do $(WITH_VENV) $(SIGNOFF) run -v signoff/bfd_$$kit.toml || exit 1; done
+	for kit in $(KITS); do $(SIGNOFF) run -v signoff/bfd_$$kit.toml || exit 1; done
 
 clean:
 	rm -rf build

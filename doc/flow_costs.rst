@@ -195,29 +195,34 @@ its overrun comes from both.
 5 CI time
 ---------
 
-The whole ``.ci/run`` on a clean clone of commit 015b457 with an empty HOME,
-timed with ``/usr/bin/time``, took 1,854 s of wall time (31 minutes) and
-7,668 core-seconds (128 core-minutes) on this machine (8 cores). It holds the
-installation of the virtual environment, 708 tests, the extraction and
-reduction of ``bfd_osc``, the model's comparison, the guard-ring check and
-the sign-off with its three faults, in whose report the spec check took
-894 s and the faults check 879 s. For its last quarter of an hour a run of
-``make trim-coarse`` (two ngspice runs) shared the machine. An earlier run on
-commit 16f3183, with six other ngspice runs beside it, took 2,251 s.
+The whole ``.ci/run`` on a clean clone of commit a5bb7d8 with an empty HOME,
+timed with ``/usr/bin/time``, took 2,084 s of wall time (35 minutes) and
+9,526 core-seconds (159 core-minutes) on this machine (8 cores), while two
+long runs of the pulling bench shared it. In its report the spec check, which
+now holds the pulling bench beside the trim bench, took 1,141 s, and the
+faults check 853 s. Two faults of that run (stage_short and poly_spacing)
+failed in their builds, because the fault scripts import KLayout's Python
+module and the run had put the project's environment, which lacks it, first
+on PATH. The next commit runs the pulling bench on the environment's Python
+by its command instead. The stage_short fault's ring bench, about 3
+core-minutes, is thus missing from the figures above, and a whole run with
+all three faults on the later tree is not recorded here.
 
-The trim bench with its fault, about 131 core-minutes (section 3), is most of
-the core time, and its wall time is set by its longest single run: the
-sign-off runs the three corners at once, and the run of one ring at ss_cold
-takes about 13 minutes on one thread, once in the spec check and once in the
-faults check. It overruns its allotment by 113 core-minutes and ring,
-startup and pex theirs by 3, so with every other bench at its allotment a
-kit would take about 278 core-minutes, and both kits about 70 minutes on 8
-cores with perfect packing, more than the 60 that CI may take. That is what
-plan:budget:trim stands for. ``make check`` runs the kits one after another.
+The longest single runs set the wall time: the run of one ring of the trim
+bench at ss_cold (about 13 minutes on one thread) in the spec and the faults
+checks, and the pulling bench at ss_cold (about 20 minutes) in the spec check,
+which the sign-off runs beside the trim bench. The trim bench overruns its
+allotment by 113 core-minutes, the pulling bench by about 33 and ring,
+startup and pex by 3, so with every other bench at its allotment a kit would
+take about 311 core-minutes, and both kits about 78 minutes on 8 cores with
+perfect packing, more than the 60 that CI may take. That is what
+plan:budget:trim and plan:budget:pulling stand for. ``make check`` runs the
+kits one after another.
 
-Before the trim bench, the whole run on a clean clone of commit 9d2a13d took
-243 s of wall time and 825 core-seconds (14 core-minutes), and on Magic's
-netlist 416 s and 1,621 core-seconds (commit a96b120).
+Before the pulling bench, the whole run on a clean clone of commit 015b457
+took 1,854 s of wall time and 7,668 core-seconds, and before the trim bench,
+on commit 9d2a13d, 243 s and 825 core-seconds (416 s and 1,621 core-seconds
+on Magic's netlist, commit a96b120).
 
 6 Count model
 -------------

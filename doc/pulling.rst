@@ -6,7 +6,7 @@ Pulling bench of bfd_osc
 
 The pulling bench measures the lock range of the two rings of ``bfd_osc``
 (row lock_range, figure pulling.lock_pct, at most 0.05 % at every corner).
-It runs as ``python3 benches/pulling.py`` under ``signoff``, once a corner,
+It runs as ``.venv/bin/python benches/pulling.py`` under ``signoff``, once a corner,
 on the reduced extracted netlist, and feeds the cell through the source
 model of the datasheet (an ideal source behind 2.5 ohm and 0.5 nH in each of
 vdd and vss). Ring A runs at code 0 and ring B at code 48, which gives a
@@ -141,7 +141,7 @@ the record, a missing waveform or a failed run fails the bench.
 
 The three corners were run by ``signoff sim signoff/bfd_sky130.toml pulling``
 with the decks of commit 32268a2, and their waveforms were fitted again with
-the fit of commit 901fdd1 (``python3 benches/pulling.py --again FOLDER``, or
+the fit of commit 901fdd1 (``.venv/bin/python benches/pulling.py --again FOLDER``, or
 the same re-fit inside the long forms), which is the fit that CI runs. The
 results are listed below. The strongest harmonic other than the 15th is
 named with its pull.

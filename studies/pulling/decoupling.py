@@ -45,7 +45,7 @@ from bfd.views.spice import spice_text  # noqa: E402
 CORNER        = "tt"
 CELL          = "bfd_osc"
 BENCH         = "pulling"
-BENCH_COMMAND = "python3 benches/pulling.py"
+BENCH_COMMAND = ".venv/bin/python benches/pulling.py"
 BENCH_MINUTES = 60              # sign-off's own time-out of one bench run
 PARALLEL      = 4               # bench runs at once, one ngspice each
 
