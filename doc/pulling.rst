@@ -121,7 +121,11 @@ Figure              Meaning
 lock_pct            Peak of |G|, the lock range, in percent of the period
 detuning_alone_pct  Δμ = (TB - TA)/TB of the rings read alone in the same run
 detuning_fit_pct    Δμ of the free-running slip s of the fit
-pull_hN_pct         Amplitude of harmonic N of G
+harmonics           Number of beat harmonics fitted
+strongest_h,        The harmonic of G with the largest amplitude, and that
+strongest_pct       amplitude
+pull_hN_pct         Amplitude of harmonic N of G, for N = 1, 2, 15, 30 and 45
+                    where fitted
 residual_cycles     Rms of the edges' cycle counts less the fit
 beats               Beats that the record holds
 adler_count         1/sqrt(Δμ² - K²) - 1 of the detuning alone and the lock range
