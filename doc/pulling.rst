@@ -4,13 +4,13 @@ Pulling bench of bfd_osc
 1 Design
 --------
 
-The pulling bench measures the lock range of the two rings of ``bfd_osc``
-(row lock_range, figure pulling.lock_pct, at most 0.05 % at every corner).
-It runs as ``.venv/bin/python benches/pulling.py`` under ``signoff``, once a corner,
-on the reduced extracted netlist, and feeds the cell through the source
-model of the datasheet (an ideal source behind 2.5 ohm and 0.5 nH in each of
-vdd and vss). Ring A runs at code 0 and ring B at code 48, which gives a
-count near 50 at every corner (46 at ff_hot, 51 at tt, 59 at ss_cold).
+The pulling bench measures the lock range of the two rings of ``bfd_osc`` (row
+lock_range, figure pulling.lock_pct, at most 0.05 % at every corner). It runs
+as ``.venv/bin/python benches/pulling.py`` under ``signoff``, once a corner,
+on the reduced extracted netlist, and feeds the cell through the source model
+of the datasheet (an ideal source behind 2.5 ohm and 0.5 nH in each of vdd and
+vss). Ring A runs at code 0 and ring B at code 48, which gives a count near 50
+at every corner (46 at ff_hot, 51 at tt, 59 at ss_cold).
 
 A corner takes two ngspice runs of one thread each.
 
@@ -45,11 +45,12 @@ B's reading against ring A's by an estimated 0.15 % of the period ("Changes
 to the plan", C15).
 
 Its mean current over the record is printed as standin_ma. The hand
-calculation C·VDD·f for 1.1 pF switched once a period of ring B gives
-0.309 mA at tt (1.8 V, 156.2 MHz) and 0.392 mA at ff_hot (1.98 V, 180.0 MHz). The bench measured
-0.344 and 0.453 mA, 11 and 16 % more, which is the switched capacitance of
-the inverters themselves and their short-circuit current. At ff_hot the load
-thus draws the 0.45 mA of the budget.
+calculation C·VDD·f for 1.1 pF switched once a period of ring B gives 0.309 mA
+at tt (1.8 V, 156.2 MHz) and 0.392 mA at ff_hot (1.98 V, 180.0 MHz). The bench
+measured 0.344 and 0.453 mA, 11 and 16 % more. The hand calculation counts
+the capacitor alone, not the inverters' own capacitance and short-circuit
+current. At ff_hot the load thus draws the 0.45 mA of the
+budget.
 
 3 Fit of Adler's slip
 ---------------------
@@ -85,10 +86,11 @@ in the design review of the bench ("Design review", section 7).
   pulling the beat phase. Fitted as G, that motion read as a 45th-harmonic
   pull of 0.052 % at ff_hot, over the limit. Each ring's fit therefore holds
   harmonics 1 to 12 of the other ring's own phase as well, which cut the
-  residual of ring A's edges from 4.6e-4 to 0.6e-4 cycles rms at tt.
+  rms residual of ring A's edges at tt from 4.6e-4 to 0.9e-4 cycles (with
+  harmonics 1, 2, 15, 30 and 45 of the beat phase).
 * A fit of the stage harmonics alone (1, 2, 15, 30 and 45) misses a pull on
   any other harmonic. The first stage of each ring is a NAND2 without trim
-  units, so the pull has a part on every harmonic, and the review built
+  units, so the pull can have a part on every harmonic, and the review built
   synthetic pairs whose true lock range of 0.06 % such a fit read as
   0.017 to 0.043 %. Fitted on every harmonic below the count, those cases
   read within 0.5 % of the truth.
