@@ -195,22 +195,22 @@ its overrun comes from both.
 5 CI time
 ---------
 
-The whole ``.ci/run`` on a clean clone of commit a5bb7d8 with an empty HOME,
-timed with ``/usr/bin/time``, took 2,084 s of wall time (35 minutes) and
-9,526 core-seconds (159 core-minutes) on this machine (8 cores), while two
-long runs of the pulling bench shared it. In its report the spec check, which
-now holds the pulling bench beside the trim bench, took 1,141 s, and the
-faults check 853 s. Two faults of that run (stage_short and poly_spacing)
-failed in their builds, because the fault scripts import KLayout's Python
-module and the run had put the project's environment, which lacks it, first
-on PATH. The next commit runs the pulling bench on the environment's Python
-by its command instead. The stage_short fault's ring bench, about 3
-core-minutes, is thus missing from the figures above, and a whole run with
-all three faults on the later tree is not recorded here.
+The whole ``.ci/run`` on a clean clone of commit 1c842ab with an empty HOME,
+timed with ``/usr/bin/time``, took 1,739 s of wall time (29 minutes) and
+8,108 core-seconds (135 core-minutes) on this machine (8 cores), with no other
+run beside it. It holds the installation of the virtual environment, 825
+tests, the extraction and reduction of ``bfd_osc``, the model's comparison,
+the guard-ring check and the sign-off with its three faults, in whose report
+the spec check, which now holds the pulling bench beside the trim bench, took
+919 s and the faults check 734 s. An earlier run on commit a5bb7d8, with two
+long runs of the pulling bench beside it, took 2,084 s and 9,526
+core-seconds; two of its faults failed in their builds, because the Makefile
+had put the project's environment, which lacks KLayout's Python module, first
+on PATH, and the bench's command now names the environment's Python instead.
 
 The longest single runs set the wall time: the run of one ring of the trim
 bench at ss_cold (about 13 minutes on one thread) in the spec and the faults
-checks, and the pulling bench at ss_cold (about 20 minutes) in the spec check,
+checks, and the pulling bench at ss_cold (about 15 minutes) in the spec check,
 which the sign-off runs beside the trim bench. The trim bench overruns its
 allotment by 113 core-minutes, the pulling bench by about 33 and ring,
 startup and pex by 3, so with every other bench at its allotment a kit would
