@@ -18,7 +18,8 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bfd.decks import SOURCE_MODEL, opening, transient  # noqa: E402
-from bfd.measure import MeasureError, command_environment, read_wrdata, rising_edges  # noqa: E402
+from bfd.measure import (MeasureError, command_environment, header_supply,  # noqa: E402
+                         mean_value, read_wrdata, rising_edges)
 from bfd.model.pulled import printed_count  # noqa: E402
 from bfd.pulling import ShortRecord, fit_edges, sampled_counts  # noqa: E402
 from bfd.trim import BITS, check_code  # noqa: E402
@@ -231,16 +232,6 @@ def mean_period(found: list[float], ring: str, window: tuple[float, float]) -> f
     return (found[-1] - found[0]) / (len(found) - 1)
 
 
-def mean_current(columns: dict, start: float, stop: float) -> float:
-    times, current = columns["time"], columns["i(vload)"]
-    total = 0.0
-    for k in range(1, len(times)):
-        t0, t1 = max(times[k - 1], start), min(times[k], stop)
-        if t1 > t0:
-            total += 0.5 * (current[k - 1] + current[k]) * (t1 - t0)
-    return total / (stop - start)
-
-
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
@@ -294,7 +285,7 @@ def read_pair(columns: dict, nodes: list[int], supply: float, schedule: Schedule
     falls_a = edges(columns, "v(osc_a)", supply, first, last, falling=True)
     rises_b = edges(columns, "v(osc_b)", supply, first, last)
     counts = sampled_counts(rises_a, falls_a, rises_b)
-    load = mean_current(columns, first, last)
+    load = mean_value(columns["time"], columns["i(vload)"], first, last)
     series = {ring: {f"n{k} {kind}": edges(columns, f"v(xdut.{ring}_n{k})", supply, first,
                                            last, falling=(kind == "fall"))
                      for k in nodes for kind in ("rise", "fall")}
@@ -363,17 +354,6 @@ def print_reading(reading: Reading) -> None:
         print(f"pulling: {reading.note}", file=sys.stderr)
     for name, value in figures(reading):
         print(f"{name} = {value:.6f}")
-
-
-def header_supply(header: Path) -> float:
-    try:
-        text = header.read_text()
-    except OSError:
-        raise MeasureError(f"{header}: missing") from None
-    for line in text.splitlines():
-        if line.lower().startswith(".param vdd="):
-            return float(line.split("=", 1)[1])
-    raise MeasureError(f"{header}: no .param vdd line")
 
 
 def reread(folder: Path, netlist: Path) -> Reading:

@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trim  # noqa: E402
 
-from bfd.measure import MeasureError, write_text_report  # noqa: E402
+from bfd.measure import MeasureError, header_supply, write_text_report  # noqa: E402
 from bfd.trim import (ALL_CODES, SHORT_CODES, largest_difference, least_step_pct,  # noqa: E402
                       measured_steps_pct, residuals_pct, steps_pct)
 
@@ -55,14 +55,8 @@ def run_environment(folder: Path) -> dict:
     for needed in (header, netlist, userinit / ".spiceinit"):
         if not needed.exists():
             raise MeasureError(f"{needed}: missing; run the short form first")
-    supply = None
-    for line in header.read_text().splitlines():
-        if line.lower().startswith(".param vdd="):
-            supply = float(line.split("=", 1)[1])
-    if supply is None:
-        raise MeasureError(f"{header}: no .param vdd line")
     return {"header": str(header.resolve()), "netlist": str(netlist.resolve()),
-            "supply": supply, "userinit": str(userinit.resolve())}
+            "supply": header_supply(header), "userinit": str(userinit.resolve())}
 
 
 # ---------------------------------------------------------------------------

@@ -256,6 +256,25 @@ def command_environment() -> tuple[Path, float, str, str]:
     return folder, supply, header, netlist
 
 
+def header_supply(header: str | Path) -> float:
+    """Supply of a run from the .param vdd line of the sign-off's header."""
+    header = Path(header)
+    try:
+        text = header.read_text()
+    except OSError:
+        raise MeasureError(f"{header}: missing") from None
+    for line in text.splitlines():
+        if line.lower().startswith(".param vdd="):
+            try:
+                supply = float(line.split("=", 1)[1])
+            except ValueError:
+                raise MeasureError(f"{header}: not a number: {line.strip()!r}") from None
+            if not math.isfinite(supply) or supply <= 0:
+                raise MeasureError(f"{header}: supply {supply} V is not positive")
+            return supply
+    raise MeasureError(f"{header}: no .param vdd line")
+
+
 def report(script: str, figures) -> int:
     """Print the figures that a callable gives, or its error; the exit code."""
     import sys

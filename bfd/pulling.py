@@ -208,7 +208,6 @@ def fit_edges(edges_a, edges_b, harmonics=None, cross=(), iterations: int = 4) -
             raise ShortRecord(f"{name}: {ring.time.size} edges in the span of both rings, "
                               f"fewer than {SAMPLE_RATIO * parameters}")
 
-    # Beat phase at each edge, refined as the harmonics are fitted
     # The slow phase of each ring, without its motion within the other's period
     def cycles(coefficients, count: int, time: np.ndarray, phase: np.ndarray) -> np.ndarray:
         values = coefficients[0] + coefficients[count] * time
@@ -220,6 +219,7 @@ def fit_edges(edges_a, edges_b, harmonics=None, cross=(), iterations: int = 4) -
         return (cycles(fit_a, ring_a.count, time, phase)
                 - cycles(fit_b, ring_b.count, time, phase))
 
+    # Beat phase at each edge, refined as the harmonics are fitted
     phase_a = line_a[0] + rate_a * ring_a.time - line_b[0] - rate_b * ring_a.time
     phase_b = line_a[0] + rate_a * ring_b.time - line_b[0] - rate_b * ring_b.time
     for _ in range(iterations):

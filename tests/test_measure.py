@@ -432,3 +432,34 @@ def test_mean_refuses_a_bad_window(start, stop):
     times = [0.0, 1.0, 2.0, 3.0, 4.0]
     with pytest.raises(MeasureError):
         mean_value(times, [1.0] * 5, start, stop)
+
+
+# ---------------------------------------------------------------------------
+# Supply of a run's header
+# ---------------------------------------------------------------------------
+
+def test_header_supply_is_read_from_the_param_line(tmp_path):
+    from bfd.measure import header_supply
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.param vdd=1.62\n.temp -40\n")
+    assert header_supply(header) == pytest.approx(1.62)
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("* header\n.temp 27\n", "no .param vdd"),
+    (".param vdd=1.8v\n", "not a number"),
+    (".param vdd=0\n", "not positive"),
+    (".param vdd=nan\n", "not positive"),
+])
+def test_header_supply_refuses_a_garbled_header(tmp_path, text, reason):
+    from bfd.measure import header_supply
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(MeasureError, match=reason):
+        header_supply(header)
+
+
+def test_header_supply_refuses_a_missing_header(tmp_path):
+    from bfd.measure import header_supply
+    with pytest.raises(MeasureError, match="missing"):
+        header_supply(tmp_path / "header.spice")

@@ -225,7 +225,8 @@ def test_mean_period_needs_the_alone_periods():
 
 def test_mean_current_of_a_steady_load():
     columns = {"time": [0.0, 1e-9, 2e-9, 3e-9], "i(vload)": [1e-3, 1e-3, 3e-3, 3e-3]}
-    assert bench.mean_current(columns, 0.0, 3e-9) == pytest.approx(2e-3)
+    assert bench.mean_value(columns["time"], columns["i(vload)"], 0.0, 3e-9) == \
+        pytest.approx(2e-3)
 
 
 def test_bench_refuses_an_incomplete_environment(monkeypatch, capsys):
