@@ -183,7 +183,9 @@ case 1 in place, so that each shows its own fault.
      - The comparison reads the counter value that is captured on the same
        edge. A closed-loop run of counter, capture register and loop checks the
        final pointer.
-     - Not built yet (plan:case:1)
+     - The cycle model of the logic holds the rule, with a test of the
+       case's own figures ("Count model", section 7). The circuit is not
+       built yet (plan:case:1)
    * - 2. A short trim_load never reaches the pointer, because the pointer
        flops are clocked only on capture edges and the first beat after a load
        only arms the counter.
@@ -201,7 +203,9 @@ case 1 in place, so that each shows its own fault.
        arms the counter, without a capture. trim_load is held for at least
        three ring B periods. The capture bench checks that trim_out equals
        trim_in.
-     - Not built yet (plan:case:2)
+     - The cycle model of the logic holds the rule, with a test of the
+       case's own figures ("Count model", section 7). The circuit is not
+       built yet (plan:case:2)
    * - 3. Rings that pull toward each other near the operating point pass every
        binding row, because the calibration and drift benches infer the count
        from ring periods in a short window and the capture row runs at
@@ -248,7 +252,9 @@ case 1 in place, so that each shows its own fault.
      - cal_hold and track pass through two-flop synchronisers on the
        free-running ring B clock before any loop logic uses them. trim_in is
        stable while trim_load is high.
-     - Not built yet (plan:case:4)
+     - The cycle model of the logic holds the rule, with a test of the
+       case's own figures ("Count model", section 7). The circuit is not
+       built yet (plan:case:4)
    * - 5. The sampler flops keep their last value while enable is low. A stale
        0 followed by a fresh 1 after the restart looks like a beat, uses up
        the arming, and the next beat is captured as a partial count.
@@ -262,9 +268,11 @@ case 1 in place, so that each shows its own fault.
      - Holds. Section 1.3 arms on the first beat after enable rises, but does
        not require that beat to come from samples taken after the restart.
      - After enable, reset or a load, the counter is armed only by a beat
-       that follows a fresh low sample. The capture bench includes a disable
-       and re-enable sequence.
-     - Not built yet (plan:case:5)
+       whose three low samples were all taken after that event. The capture
+       bench includes a disable and re-enable sequence.
+     - The cycle model of the logic holds the rule, with a test of the
+       case's own figures ("Count model", section 7). The circuit is not
+       built yet (plan:case:5)
 
 2.1 Supply probe of case 3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -387,8 +395,9 @@ section 4 (findings 5, 7 and 8).
    free-running ring B clock before any loop logic uses them. The datasheet
    must state that a change of cal_hold takes effect two ring B periods later.
 7. After enable rises, after reset_n is released and after a load, the counter
-   must be armed only by a rising edge of the resolved beat signal that follows
-   a low sample taken after that event.
+   must be armed only by a rising edge of the resolved beat signal whose three
+   low samples were all taken after that event, as "BFD TRNG Core Generator:
+   Architecture" (section 1.3) states it.
 8. The capture bench must include a disable and re-enable sequence and judge
    the first three captures after it.
 9. At least one full beat of the ring pair at the calibrated pointer must be

@@ -369,7 +369,258 @@ stream (within 0.05 counts at Δμ = 1 % over 4,000 counts), check a hand value
 inside and just outside the lock range, and garbled inputs. The full-beat
 make target holds it against one whole beat of the extracted pair.
 
-7 Commands
+7 Cycle model of the logic
+--------------------------
+
+The cycle model states what the logic of the block (the cell bfd_logic) must
+do on every rising edge of ring B. It holds the sampler, the two resolving
+flops, the three-low rule, the guard, arming, the counter, the capture
+register, the synchronisers and the calibration loop of "BFD TRNG Core
+Generator: Architecture", sections 1.3 and 1.4, with the rules that the second
+review added ("Design review", sections 2 and 3). It is written in
+``bfd/model/cycle.py``. The logic bench will feed the same stimulus to the
+model and to the circuit and compare every decision and output at every
+capture.
+
+7.1 Stepping
+~~~~~~~~~~~~
+
+One state object (``LogicState``) holds every flop of the logic. It is
+stepped once for each rising edge of ring B, with the sample of data_a at that
+edge (ring A's level, 0 or 1) and the levels of enable, reset_n, trim_load,
+trim_in, cal_hold and track at that edge. Every flop takes its new value from
+the values before the edge. reset_n and enable also act between edges, through
+their own calls. A reset_n pulse between two edges clears the logic at once,
+and reset_n low at an edge holds it clear. enable low stops ring B, so no edge
+comes until enable rises again. A new state is the state just after reset_n is
+released with enable high, and any flop can be preset, as the logic bench
+presets the circuit's flops.
+
+Two runners drive the state. The first takes a list of ring B edge times,
+data_a as a piecewise-constant wave or as one sample for each edge, and the
+control inputs as piecewise-constant waves of (time, value) steps. A step of
+enable or reset_n acts between edges, and a step at an edge's own time acts
+before that edge. The second is a ring pair for tests and studies (section
+7.7), which runs the loop closed. Both return a record of every edge and a
+list of the captures.
+
+7.2 Normal operation
+~~~~~~~~~~~~~~~~~~~~
+
+At each edge the sampler takes data_a and the two resolving flops pass it on,
+so after an edge the resolved signal (the third flop's output) holds the sample
+taken two edges earlier. The logic reads the resolved signal only, so it
+judges each sample on the third edge after the sampler took it. A rise of the
+resolved signal is a beat only if the three resolved samples before it were
+low. The counter is 10 bits wide, counts on every edge and saturates at 1023.
+On a beat with a count of at least 8 the count is captured, count_toggle flips
+and the counter restarts at 1 on the same edge. A beat with a count below 8 is
+ignored and the counter counts on. The captured count is therefore the number
+of ring B periods between two beats, saturated at 1023. Every beat acts three
+edges after its high sample, so both ends of a count move alike and the
+latency moves no count. On the same ring waveform the model gives the counts
+of the circuit-definition stream of section 2, count for count, although the
+stream places each beat one edge earlier.
+
+The loop judges the count that is captured on the same edge, never the capture
+register. After reset the pointer is 0. While the synchronised cal_hold is low
+and the loop has neither locked nor failed, a count below 272 increments the
+pointer and a count of 272 or more raises cal_done. The comparison is written
+as the gates decode it, count[9] | (count[8] & (count[7] | count[6] |
+count[5] | count[4])). After lock the pointer stays where it is unless the
+synchronised track is high.
+
+7.3 Arming
+~~~~~~~~~~
+
+After reset_n is released, after enable rises and after a load, the counter
+waits. Only a beat whose three low samples were all taken after that event
+arms it, and the arming beat restarts the counter at 1 without a capture, a
+toggle or a loop decision. A sample counts as taken after the event when the
+sampler took it at a ring B edge that came after the event. A load acts on a
+ring B edge, so the first sample after a load is the one taken at the next
+edge. The resolving flops still hold samples from before the event for three
+edges, and the logic counts these edges, so no low sample from before the
+event enters the three-low rule. The earliest arming beat thus acts on the
+seventh edge after the event. A stale 0 left in the resolving flops while ring
+B stood still, followed by a fresh 1, is never a beat (case 5 of the second
+review). At an edge with enable low, such as the last edges of ring B after
+enable falls, the counter keeps waiting and no load is taken.
+
+7.4 Load
+~~~~~~~~
+
+trim_load passes through two synchroniser flops and an edge flop on the
+free-running ring B clock. When trim_load is first sampled high at one edge,
+trim_in is loaded into the pointer on the second edge after it, and only once
+however long trim_load stays high. The load takes that edge from any beat, so
+no capture and no loop decision happen on it, and the counter waits as in
+section 7.3. A load leaves cal_done and cal_fail as they are and clears the
+track runs. A loaded pointer is therefore searched on only while both flags
+are low, and a locked loop stays locked at the loaded pointer. A trim_in of
+127 loads 126, because the pointer map gives no codes for 127. A load is taken
+only while enable and reset_n are high and ring B runs. A trim_load pulse whose
+synchronised edge falls while either is low is lost, and trim_load held high
+across a restart of ring B is taken once ring B runs again. At a ring B period
+of 9.0 ns a pulse of 30 ns is sampled at least three times, and its load edge
+comes at most 27 ns after it rises, while trim_in is still stable.
+
+7.5 Hold and track
+~~~~~~~~~~~~~~~~~~
+
+cal_hold and track pass through two-flop synchronisers on the free-running
+ring B clock. A level sampled at one edge reaches the loop on the second edge
+after it, so a change of cal_hold takes effect two ring B periods later. While
+the synchronised cal_hold is high the loop makes no decision and keeps its
+track runs, and the captures go on. A release of cal_hold near a capture edge
+therefore leaves either the held pointer or the next one (case 4).
+
+With the synchronised track high after lock, a capture below 224 extends the
+low run and any other capture ends it, and a capture above 448 likewise
+extends the high run. The fourth capture of a low run increments the pointer
+and the fourth of a high run decrements it. The run then restarts, also at
+pointer 126 or 0 where the pointer does not move, so the pointer stays within
+0 to 126. A capture after lock with track low clears both runs, and track has
+no effect before lock. The two comparisons are written as bit expressions too,
+count < 224 as the inverse of count[9] | count[8] | (count[7] & count[6] &
+count[5]), and count > 448 as count[9] | (count[8] & count[7] & count[6] &
+(count[5] | count[4] | count[3] | count[2] | count[1] | count[0])).
+
+7.6 Failure and reset
+~~~~~~~~~~~~~~~~~~~~~
+
+A count below 272 judged at pointer 126 raises cal_fail and leaves the pointer
+at 126. Pointer 126 thus gets its own capture, and a count of 272 or more
+there locks the loop instead. A failed loop makes no further decision until
+reset. reset_n low clears the counter, the capture register, count_toggle, the
+pointer, cal_done, cal_fail and the track runs, and the counter then waits. The
+sampler, the resolving flops and the synchronisers have no reset.
+
+7.7 Ring pair
+~~~~~~~~~~~~~
+
+The ring pair gives ring B rising edges a period T_B apart and ring A a period
+of T_B·(1 - Δμ(p)), with Δμ(p) = m + (63 - p)·s at the pointer p that the
+logic holds when each period of ring A starts. Ring A is high for the first
+half of each period. Both periods can carry seeded Gaussian jitter, and the
+sampler reads ring A a fixed clock-to-data skew after each ring B edge. When
+enable rises, both rings give their first rising edge together half a ring B
+period later. With ring A the slower ring (Δμ < 0) the sampled stream still
+beats, and its count is 1/|Δμ| + 1, where a faster ring A gives 1/|Δμ| - 1
+(section 6). Where Δμ changes sign the beat phase turns back, so the first
+count after the search steps across that pole is about half a beat. Each
+count that follows a step of the pointer keeps a few periods at the old rate,
+because the beat acts three edges after its sample. The count form holds while
+beats come at least 8 edges apart, that is for Δμ from -1/7 to 1/9. Beyond
+that, beats fall under the guard or lack three low samples.
+
+7.8 Outputs
+~~~~~~~~~~~
+
+The outputs of the model are listed below. Each is read after a ring B edge.
+
+============ ============ ==================================================
+Output       Bits         Value
+============ ============ ==================================================
+count        10           Last captured count, 0 after reset
+count_toggle 1            Flips at every capture
+trim_out     7            Pointer p, 0 to 126
+code_a       6            min(p, 63), the trim code of ring A
+code_b       6            63 - max(p - 63, 0), the trim code of ring B
+cal_done     1            High once the loop has locked
+cal_fail     1            High once a count below 272 was judged at pointer 126
+============ ============ ==================================================
+
+Each capture record holds the edge's index and time, the count, the pointer
+before and after the decision, count_toggle, cal_done, cal_fail, code_a,
+code_b and trim_out. Each edge record holds the sample, the resolved signal,
+the action of the edge (arm, capture, guard or load), the counter and the
+outputs.
+
+7.9 Refusals
+~~~~~~~~~~~~
+
+The inputs that the model refuses are listed below. Each refusal raises
+``ModelError`` with the reason.
+
+==================== ========================================================
+Input                Refused when
+==================== ========================================================
+Ring B period        not a finite number, or zero or below
+Edge times           empty, not finite, or not strictly increasing
+Samples              a value other than 0 and 1, or not one for each edge
+Control levels       a value other than 0 and 1
+trim_in              not a whole number, or outside 0 to 127
+Wave                 a step that is not a (time, value) pair, a time that is
+                     not a finite number, or times not strictly increasing
+Jitter, skew, phase  jitter outside 0 to 0.05, skew not within half a ring B
+                     period, phase outside 0 to 1
+m and s              not finite, or leaving ring A no positive period at some
+                     pointer
+Seed                 not a whole number, or below 0
+Preset flops         a value outside the flop's range, or cal_done and
+                     cal_fail both high
+==================== ========================================================
+
+7.10 Tests
+~~~~~~~~~~
+
+The tests hold each rule of sections 7.2 to 7.6 with streams of samples built
+for the purpose, and the comparators against the plain comparisons for all
+1,024 counts. The model gives the same counts as the circuit-definition stream,
+count for count over 20,000 edges, at Δμ = 1 % with σ = 0.003 and at
+Δμ = 0.37 % with σ = 0.0006 and a skew of 0.2 periods. The ring pair's mean
+lies within 0.2 counts of the stream's at Δμ = 1 %. The whole set runs in
+about 2 s on one core. The cases of the second review are covered by the tests
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 50
+
+   * - Case
+     - Test
+     - Figures
+   * - 1
+     - ``test_case1_the_loop_judges_the_count_captured_on_the_same_edge``,
+       ``test_case1_closed_loop_locks_at_the_first_pointer_that_reaches_272``
+     - Counts of 269 and 369 from pointer 60 step the pointer to 61 and lock
+       there on the edge of the 369. A ring pair with m = 0.07 % and
+       s = 0.1 % locks from reset at pointer 61, the first whose count reaches
+       272, with a mean within 0.5 of 369.4 over the 30 captures after lock.
+   * - 2
+     - ``test_case2_a_30_ns_trim_load_is_taken_at_every_phase``
+     - At ring B periods of 9.0 and 5.46 ns, a 30 ns trim_load with
+       trim_in = 54, stable only during the pulse, at 40 start phases over one
+       ring B period with cal_hold high, loads 54 once inside the pulse. The
+       load edge holds no capture, the next beat arms, and the first capture
+       lies within 4 counts of the whole beat at pointer 54 (276.8).
+   * - 3
+     - None
+     - The pulling case is not a rule of the logic. The pulling bench of
+       bfd_osc covers it ("Pulling bench of bfd_osc").
+   * - 4
+     - ``test_case4_release_of_cal_hold_near_a_capture_edge_gives_31_or_32``
+     - With m = -0.1 %, s = 0.04 % and pointer 31 held, a release of cal_hold
+       at 127 instants from four edges before to one edge after a capture
+       edge, with ±30 ps around that edge and around the edge two before it,
+       gives pointer 32 when the release was sampled two or more edges before
+       the capture edge and 31 otherwise.
+   * - 5
+     - ``test_case5_first_count_after_a_restart_is_a_whole_beat``
+     - At a count of 300 with 1.25 ns of skew, no jitter and the loop held,
+       enable off for 1,000 ns at 12 phases of a beat and 3 start phases of
+       the rings gives a first capture within one count of the counts before
+       the restart. The first beat after the restart comes 200 to 250 edges
+       in and only arms.
+   * - 6
+     - ``test_case6_bubble_at_the_falling_edge_is_no_beat``,
+       ``test_case6_bubble_at_the_rising_edge_gives_one_beat``
+     - Beats 150 edges apart with 1, 1, 0, 1, 0, 0 at a falling edge capture
+       150 three times with no further capture, and with 0, 1, 0, 1, 1 at a
+       rising edge give one beat and the same three counts.
+
+8 Commands
 ----------
 
 The commands are listed below. Each runs on one core.
