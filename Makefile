@@ -14,7 +14,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: all build views reduced test pending model guard check clean \
         trim-short trim-sweep trim-timestep trim-coarse pulling-short full-beat \
-        pulling-timestep
+        pulling-timestep cells-short cells-timestep
 
 all: build
 
@@ -34,9 +34,15 @@ $(BIN)/bfd: pyproject.toml
 build: $(BIN)/bfd
 	$(BIN)/bfd build $(SPEC)
 
+LOGIC_CELLS := bfd_inv bfd_nand2 bfd_nor2 bfd_xor2 bfd_dff bfd_clkgate
+
 views: build
 	mkdir -p views/sky130
 	cp build/sky130/bfd_osc.spice build/sky130/bfd_osc.lef views/sky130/
+	for cell in $(LOGIC_CELLS); do \
+	    cp build/sky130/$$cell.spice build/sky130/$$cell.lef build/sky130/$$cell.v views/sky130/; \
+	done
+	cp build/sky130/cells_bench.sp benches/cells.sp
 
 # ---------------------------------------------------------------------------
 # Reduced netlist of bfd_osc, from Magic's extraction of the built GDS
@@ -111,6 +117,21 @@ pulling-timestep: pulling-short
 	    doc/runs/pulling_timestep_$(PULL_CORNER).txt
 
 # ---------------------------------------------------------------------------
+# Time-step check of the logic cells bench, outside CI
+# ---------------------------------------------------------------------------
+
+CELLS_CORNER ?= ss_cold
+CELLS_SHORT  := build/signoff/bfd_sky130.sim.cells/spec/cells/$(CELLS_CORNER)
+
+cells-short: build
+	$(SIGNOFF) sim signoff/bfd_sky130.toml cells --corner $(CELLS_CORNER)
+
+cells-timestep: cells-short
+	rm -rf build/cells/timestep_$(CELLS_CORNER)
+	$(BIN)/python benches/cells_long.py $(CELLS_SHORT) build/cells/timestep_$(CELLS_CORNER) \
+	    doc/runs/cells_timestep_$(CELLS_CORNER).txt
+
+# ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
 
@@ -128,7 +149,10 @@ model: $(BIN)/bfd
 guard: build
 	$(BIN)/python -m bfd.checks.guard_ring build/sky130/bfd_osc.gds bfd_osc
 
+# The logic cells run as a library of their own too, for the function and
+# originality checks that the block's configuration has not
 check: test build reduced pending model guard
+	for kit in $(KITS); do $(SIGNOFF) run -v signoff/bfd_cells_$$kit.toml || exit 1; done
 	for kit in $(KITS); do $(SIGNOFF) run -v signoff/bfd_$$kit.toml || exit 1; done
 
 clean:

@@ -3,11 +3,13 @@
 # ring_freq.py -- frequency and current of bfd_osc from its waveforms
 # ---------------------------------------------------------------------------
 
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from bfd.cellbench import stated_period_pct  # noqa: E402
 from bfd.measure import (bench_environment, frequency_mhz, mean_value,  # noqa: E402
                          read_wrdata, report, rising_edges)
 
@@ -30,7 +32,13 @@ def measure(folder: Path, supply: float) -> list[tuple[str, float]]:
 
 
 def main() -> int:
-    return report("ring_freq", lambda: measure(*bench_environment()))
+    def figures():
+        folder, supply = bench_environment()
+        values = measure(folder, supply)
+        frequency_b = values[1][1]
+        return values + [("stated_b_pct", stated_period_pct(frequency_b,
+                                                             os.environ.get("SIGNOFF_CORNER")))]
+    return report("ring_freq", figures)
 
 
 if __name__ == "__main__":

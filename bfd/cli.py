@@ -31,6 +31,11 @@ def design_for(spec):
     return OscDesign(ring=RingDesign(stages=spec.ring.stages))
 
 
+def logic_builders(kit):
+    from bfd.cells.logic import CELLS, LogicBuilder
+    return [LogicBuilder(kit, name) for name in CELLS]
+
+
 def build(spec_path: str, out_root: str = "build") -> Path:
     """Write every view of every cell; nothing is written on an error."""
     from bfd.cells.osc import OscBuilder
@@ -38,12 +43,18 @@ def build(spec_path: str, out_root: str = "build") -> Path:
     from bfd.views.gds import write_gds
     from bfd.views.lef import lef_text
     from bfd.views.spice import spice_text
+    from bfd.views.verilog import verilog_text
+    from bfd.cells.logic import BEHAVIOUR
+    from bfd.cellbench import deck_text as cell_deck_text
 
     spec = load_spec(spec_path)
     kit = load_kit(spec.kit)
     osc = OscBuilder(kit, design_for(spec))
     cells = [osc.build()]
     placement = {"bfd_osc": osc.placement}
+    for builder in logic_builders(kit):
+        cells.append(builder.build())
+        placement[builder.cell.name] = builder.placement()
 
     out = Path(out_root) / spec.kit
     out.mkdir(parents=True, exist_ok=True)
@@ -53,8 +64,12 @@ def build(spec_path: str, out_root: str = "build") -> Path:
             (staged / f"{cell.name}.spice").write_text(spice_text(cell, GENERATOR))
             (staged / f"{cell.name}.lef").write_text(lef_text(cell, GENERATOR))
             write_gds(cell, staged / f"{cell.name}.gds")
+            if cell.name in BEHAVIOUR:
+                (staged / f"{cell.name}.v").write_text(
+                    verilog_text(cell, BEHAVIOUR[cell.name], GENERATOR))
             (staged / f"{cell.name}.placement.json").write_text(
                 json.dumps(placement[cell.name], indent=1, sort_keys=True) + "\n")
+        (staged / "cells_bench.sp").write_text(cell_deck_text(GENERATOR))
         for item in sorted(staged.iterdir()):
             item.replace(out / item.name)
     return out

@@ -62,14 +62,16 @@ def pdk_copy(tmp_path, kit):
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def run_bench_script(script: Path, folder: Path | None,
-                     vdd: str | None) -> subprocess.CompletedProcess:
-    """A bench's post script with only the run folder and supply given."""
+def run_bench_script(script: Path, folder: Path | None, vdd: str | None,
+                     corner: str | None = "tt") -> subprocess.CompletedProcess:
+    """A bench's post script with only the run folder, supply and corner given."""
     environment = {key: value for key, value in os.environ.items()
-                   if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
+                   if key not in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")}
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
     if vdd is not None:
         environment["SIGNOFF_VDD"] = vdd
+    if corner is not None:
+        environment["SIGNOFF_CORNER"] = corner
     return subprocess.run([sys.executable, str(script.relative_to(ROOT))], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=60)

@@ -69,6 +69,7 @@ def test_pdk_root_that_does_not_exist(tmp_path, monkeypatch):
     ("m1.2",              140),
     ("via.5a",            85),
     ("licon.5c",          60),
+    ("licon.9 + psdm.5a", 235),
     ("implant.enclosure", 125),
     ("li.6",              56100),     # an area, in nm2
 ])

@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 from conftest import run_bench_script
 
+from bfd.cellbench import RING_B_PERIOD_NS
 from bfd.measure import MeasureError, frequency_mhz, mean_value, read_wrdata, rising_edges
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -328,8 +329,9 @@ def test_edge_after_first_sample():
 # benches/ring_freq.py, run as the sign-off runs it
 # ---------------------------------------------------------------------------
 
-def run_post(folder: Path | None, vdd: str | None) -> subprocess.CompletedProcess:
-    return run_bench_script(POST, folder, vdd)
+def run_post(folder: Path | None, vdd: str | None,
+             corner: str | None = "tt") -> subprocess.CompletedProcess:
+    return run_bench_script(POST, folder, vdd, corner)
 
 
 def figures(stdout: str) -> list[str]:
@@ -348,11 +350,20 @@ def test_post_good():
     result = run_post(RING_GOOD, "1.8")
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
+    stated = 100 * (1e9 * GOOD["ring_code0.txt"][1] / RING_B_PERIOD_NS["tt"] - 1)
     assert lines == [f"freq_mhz = {1e-6 / period:.3f}"
                      for name in ("ring_code0.txt", "ring_code63.txt")
-                     for period in GOOD[name][:2]] + ["idd_ua = 200.000", "idd_ua = 150.000"]
+                     for period in GOOD[name][:2]] + ["idd_ua = 200.000", "idd_ua = 150.000",
+                                                      f"stated_b_pct = {stated:.3f}"]
     assert lines[:4] == ["freq_mhz = 312.500", "freq_mhz = 303.030",
                          "freq_mhz = 243.902", "freq_mhz = 250.000"]
+
+
+@pytest.mark.parametrize("corner", [None, "nocorner"], ids=["no-corner", "unknown-corner"])
+def test_post_without_a_known_corner_fails(corner):
+    result = run_post(RING_GOOD, "1.8", corner)
+    assert result.returncode != 0
+    assert "no ring B period" in result.stderr
 
 
 def test_post_good_files_read_alike():

@@ -55,7 +55,7 @@ RULES_LYDRC = [
     "nwell.1", "nwell.2a",
 ]
 RULES_MRDRC = ["via.5a", "nsdm.1", "nsdm.2", "psdm.1", "psdm.2"]
-RULES_MAGIC = ["licon.5c"]
+RULES_MAGIC = ["licon.5c", "licon.9 + psdm.5a"]
 
 LAYERS = [
     "diff.drawing", "tap.drawing", "nwell.drawing", "poly.drawing",
