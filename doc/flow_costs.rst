@@ -74,6 +74,7 @@ startup    103.3       84.0        103.2       290.5
 pex        52.8        46.4        46.8        146.0
 trim       1231.3      1603.8      1101.4      3936.5
 pulling    813.8       1226.6      676.4       2716.8
+cells      213.7       211.0       214.4       639.1
 ========== =========== =========== =========== ==================
 
 The trim bench ("Trim bench of bfd_osc") was priced from its count of
@@ -121,6 +122,30 @@ and the 10 that the issue of the bench allot, and the bench stands open as
 plan:budget:pulling. No corner or reading was dropped to shorten it. The time-step check, the floor on separate
 supplies and the full beat are make targets or studies outside CI, with their
 costs in their reports (``doc/runs/``).
+
+The logic cells bench ("Logic cells of the BFD block", section 4) was priced
+before it was built from a probe of one extracted bfd_dff, 600 ns at a
+largest step of 20 ps in 21 core-seconds, 0.035 core-seconds a ns. Its 33
+flops over 46.5 ns came to about 55 core-seconds a corner, with the gates
+taken as small beside them. The first deck scanned setup and hold with 104 flops side by side,
+and ngspice spent 223 s of one trial run expanding its subcircuits before the
+transient began, so each scan now spreads its offsets over three flops that
+take one offset every two clock edges. The bench as built costs 211 to 214
+core-seconds a corner, four times its price, because the two counters'
+extracted netlists (about 8,800 resistors each) set the cost of every time
+step and ngspice's subcircuit expansion takes about 23 s of each run. The
+row above was measured with ``/usr/bin/time`` around ``signoff sim`` at each
+corner, three at a time beside one other ngspice run, on the deck and cells
+of commit 583231b; each includes the extraction of the six cells. The
+three corners cost about 11 core-minutes. The plan's budget ("BFD TRNG Core
+Generator: Architecture", section 8) gives this bench no allotment of its
+own, so it is booked against the 30 core-minutes of the logic item, which
+the logic bench and the counter-reset fault will share, and stands open as
+plan:budget:cells. At half its step the bench cost 362
+core-seconds at ss_cold (``make cells-timestep``, "Logic cells of the BFD
+block", section 7). The library configuration of the cells
+(``signoff/bfd_cells_sky130.toml``) adds 8 s of wall time and 37
+core-seconds to ``make check``.
 
 The figures of ring, startup and pex above were measured on the reduced
 netlist. On Magic's netlist the same benches had cost 349.7, 624.6 and 292.1 core-seconds for three
@@ -173,7 +198,8 @@ cell or bench are not built yet.
      - not built
    * - logic on bfd_logic, three corners and the reset fault
      - 30
-     - not built
+     - about 11 for the cells bench, which the plan does not allot
+       (section 3), open; the logic bench is not built
    * - current on bfd_core, three corners
      - 5
      - not built

@@ -571,7 +571,7 @@ for the purpose, and the comparators against the plain comparisons for all
 count for count over 20,000 edges, at Δμ = 1 % with σ = 0.003 and at
 Δμ = 0.37 % with σ = 0.0006 and a skew of 0.2 periods. The ring pair's mean
 lies within 0.2 counts of the stream's at Δμ = 1 %. The whole set runs in
-about 2 s on one core. The cases of the second review are covered by the tests
+about 2 s on one core. Each case of the second review has the tests
 listed below.
 
 .. list-table::

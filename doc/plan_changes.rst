@@ -2,7 +2,7 @@ Changes to the plan
 ===================
 
 The changes below were made to "BFD TRNG Core Generator: Architecture" while
-the SKY130 ring, the ring pair and the trim bench were built. Each gives the change and the measurement behind
+the SKY130 ring, the ring pair, its benches and the logic cells were built. Each gives the change and the measurement behind
 it. The plan's other sections stand as written.
 
 1 Changes
@@ -152,3 +152,16 @@ The changes are listed below.
        the period as about the -1.5th power of the supply, an estimate that
        was not simulated, that moves ring B's reading by about 0.15 % of the
        period, about a thirteenth of the detuning at a count near 50.
+   * - C16
+     - The logic cells are signed off twice. They are cells of the block's
+       configuration, ``signoff/bfd_sky130.toml``, where they pass drc, lvs,
+       pex and lef, and the same cells, views and corners form a second
+       configuration of kind cells, ``signoff/bfd_cells_sky130.toml``, whose
+       last line must be SIGNOFF PASS too. Section 6 gives one configuration
+       a kit.
+     - The block's configuration is of kind analog, whose sign-off has no
+       check of a cell's function and none against the kit's cells. The
+       kind cells adds ``original`` (no cell equals a kit cell in diffusion,
+       poly and first metal) and ``logic`` (each extracted cell through every
+       input vector and state against its Verilog) at every corner ("Logic
+       cells of the BFD block", section 3).

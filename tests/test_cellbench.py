@@ -102,20 +102,6 @@ def driven(steps: list[tuple[float, int]], delay: float = DRIVER) -> Net:
     return net
 
 
-def clock_steps(edges: list[float], high: float) -> list[tuple[float, int]]:
-    steps = [(0.0, 0)]
-    for edge in edges:
-        steps += [(edge, 1), (edge + high, 0)]
-    return steps
-
-
-def low_steps(lows: list[tuple[float, float]]) -> list[tuple[float, int]]:
-    steps = [(0.0, 1)]
-    for start, stop in lows:
-        steps += [(start, 0), (stop, 1)]
-    return steps
-
-
 def first_passing(offsets: list[int], planted: float) -> int | None:
     return min((offset for offset in offsets if offset > planted), default=None)
 
@@ -160,10 +146,10 @@ def build_gates(plant: Plant, model: Model) -> None:
 
 def build_flop(plant: Plant, model: Model) -> None:
     edges, high = cellbench.CLOCK_EDGES, cellbench.CLOCK_HIGH
-    ck = driven(clock_steps(edges, high))
+    ck = driven(cellbench._clock(edges, high))
     fd = driven([(0.0 if k == 0 else edge - high, value)
                  for k, (edge, value) in enumerate(zip(cellbench.FLOP_EDGES, cellbench.FLOP_D))])
-    fclr = driven(low_steps(cellbench.CLEAR_LOW))
+    fclr = driven(cellbench.clear_steps(cellbench.CLEAR_LOW))
 
     # flop with clear
     q, rise, fall = Net(0), [], []
@@ -231,7 +217,7 @@ def build_scans(plant: Plant, model: Model) -> None:
                     scan_offsets(test.kind), scan_planted(plant, test.kind, test.rising)):
                 delay *= plant.push.get((test.kind, test.rising), 1.0)
             q.set(when + 1e-3 * delay, level)
-        model.nets[f"ck_{flop}"] = driven(clock_steps(edges, cellbench.SCAN_HIGH))
+        model.nets[f"ck_{flop}"] = driven(cellbench._clock(edges, cellbench.SCAN_HIGH))
         model.nets[f"q_{flop}"] = q
 
     for kind in ("setup", "hold"):
@@ -275,7 +261,7 @@ def build_counters(plant: Plant, model: Model) -> None:
                 value = new
 
         # flops and their D
-        model.nets[f"{counter}_clk"] = driven(clock_steps(edges, cellbench.COUNTER_HIGH), clock)
+        model.nets[f"{counter}_clk"] = driven(cellbench._clock(edges, cellbench.COUNTER_HIGH), clock)
         moving = []
         for i in range(cellbench.COUNTER_BITS):
             q, d = Net(preset >> i & 1), Net(following(preset) >> i & 1)
