@@ -283,7 +283,9 @@ class LogicBuilder:
 
         # vertical plan, upwards from the vss rail at the bottom edge
         tap_half = p.tap_height // 2
-        y_ptap = snap_up(grow + tap_half, self.grid)
+        # The substrate tap keeps half its spacing from the bottom edge, so that
+        # rows flipped to share the vss rail keep their taps apart
+        y_ptap = snap_up(max(grow, rule("difftap.3") // 2) + tap_half, self.grid)
         y_n1 = snap_up(y_ptap + tap_half + rule("difftap.3") + d.nmos_w, self.grid)
         y_n0 = y_n1 - d.nmos_w
         clear = snap_up(rule("licon.14") + half_cut, self.grid)
