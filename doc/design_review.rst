@@ -871,3 +871,120 @@ and the fitted detuning is the Δμ of section 1.3 of the plan. It reasoned,
 without running them, that C15 and the stand-in's hand figures hold and that
 the 2.5 % change of frequency between the bench's codes and the working
 codes does not move K noticeably.
+
+8 Review of the logic cells' second configuration, change C16
+-------------------------------------------------------------
+
+Change C16 of "Changes to the plan", which signs off the logic cells in a
+second configuration of kind cells beside the block's, was given to one
+reviewer who had no part in it and saw the requirements (the issue that asks
+for the cells, the locked specification and the project's rules), the plan
+and the change. It worked on copies of the project, ran the sign-off on
+copies of both configurations, planted faults in copies of the cells and ran
+its own ngspice decks of the clock gate. The findings are listed below with
+the fix made and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Rows flipped to share the vss rail broke difftap.3. The substrate tap
+       of every cell began 0.125 um above the bottom edge, so two mirrored
+       rows put their taps 0.25 um apart against 0.27 um. A copy of the
+       library with row = true and ``--only abutment`` found 98 KLayout and
+       135 Magic errors. Neither configuration checks abutment, because the
+       cells are blocks (row = false).
+     - high
+     - The tap now keeps half of difftap.3 from the bottom edge, and the row
+       is 6.83 um high. As row cells the library would also need a site, a
+       Liberty and a routed block, which the project does not have, so the
+       abutment check stays a one-off run until bfd_logic places the cells.
+     - A copy of the library with row = true, ``signoff run ... --only
+       abutment``: no violation on 78 side-by-side junctions in 13 rows,
+       flipped above and below. The standing check is the drc of bfd_logic,
+       and plan:review:L1 stays open until it passes.
+   * - L2
+     - A clock gate without the keeper of its latch passed every check of
+       both configurations, because ``logic`` read each vector 5.4 ns after
+       applying it. At ff_hot, with clk held high and enable rising after
+       the edge, gclk of the faulted cell rose after about 150 ns.
+     - medium
+     - The flop and the clock gate hold each vector for 1 us in the library
+       (step_ns = 1000), and two planted faults stand in the library's
+       configuration: the clock gate without its keeper and the flop whose
+       slave latch ignores clear_n.
+     - The faults check of ``signoff/bfd_cells_sky130.toml``: the keeper
+       fault fails logic at ff_hot (gclk at 1.98 V after 900 ns where the
+       model says 0), the clear fault at tt (q at 1.8 V after a clear with
+       clk low).
+   * - L3
+     - No check measures the clock gate's enable setup and hold, the flop's
+       recovery and removal of clear_n or a least clock pulse, because the
+       library has no Liberty, so ``arcs`` does not run, and the cells bench
+       changes enable well away from the clock's edge. The review's own
+       scan of the extracted clock gate at ss_cold found cut or short pulses
+       of gclk for enable falling 68 to 26 ps and rising 261 ps before the
+       rising edge of clk, so the gate needs about 0.26 to 0.28 ns of setup
+       there, more than the flop's 160 ps. No runt came from a change after
+       the edge at ss_cold or ff_hot.
+     - medium
+     - Not closed: these figures are not yet measured by the project's
+       bench. bfd_logic's timing must hold its enable paths to the clock
+       gate's setup, and its reset to the flop's recovery.
+     - plan:review:L3 in the pending list, with the review's figures.
+   * - L4
+     - The library's corners are its own, not the locked ones, because a
+       configuration of kind cells that includes the locked limits turns
+       into kind analog. A copy with ss_cold at 1.8 V and 27 °C and no
+       ff_hot passed lock and logic. A cell, port or view added to one
+       configuration alone would be signed off without the other's checks.
+     - medium
+     - A test holds both configurations alike: corners equal to the locked
+       ones, the same kit and spice options, every logic cell in both, with
+       the same views, ports and parasitics.
+     - tests/test_configurations.py, with a changed copy for each kind of
+       difference (a corner's supply, a dropped corner, the options, a
+       dropped cell in either file, ports, parasitics).
+   * - L5
+     - A failing check of the library with a pending row keyed to it ends
+       in SIGNOFF OPEN with exit 0, so ``make check`` would go on, against
+       C16's rule that the library must end in SIGNOFF PASS.
+     - medium
+     - The pending list may hold no row keyed to the library.
+     - test_no_pending_row_opens_the_library.
+   * - L6
+     - A SIGNOFF PASS of the block's configuration alone no longer covers
+       the cells' function and originality, and neither configuration had a
+       fault for the cells.
+     - low
+     - The README states that both configurations must end in SIGNOFF PASS,
+       and a release runs both with ``--release``. The faults of L2 stand in
+       the library.
+     - The faults check of the library; ``make check`` runs both
+       configurations.
+   * - L7
+     - The cells bench adds about 11 core-minutes a kit, which the plan's
+       budget does not allot, and the logic item then keeps 19 of its 30 for
+       the logic bench and its fault.
+     - medium
+     - Not closed. Its cost is set by the two counters' extracted netlists
+       (about 8,800 resistors each). The levers are a "c" extraction of the
+       counters' cells where path_ratio moves by less than a tenth of its
+       margin, or one counter in place of two.
+     - plan:budget:cells in the pending list; "Flow costs of the SKY130
+       block", section 3.
+   * - L8
+     - The two configurations extract slightly different netlists from the
+       same GDS (for example 584 against 615 resistors in bfd_dff), with the
+       same capacitance and the same resistance from each pin to every
+       device within 2e-6.
+     - low
+     - "Logic cells of the BFD block" names the configuration whose
+       extraction each figure comes from.
+     - The document's tables.

@@ -12,13 +12,13 @@ Verilog. No cell of the kit is copied or placed. The cells are listed below.
 ============ ============================== =========== ========= ===========
 Cell         Function                       Devices     Width     Area (um2)
 ============ ============================== =========== ========= ===========
-bfd_inv      y = not a                      2           1.36 um   9.28
-bfd_nand2    y = not (a and b)              4           2.04 um   13.91
-bfd_nor2     y = not (a or b)               4           2.04 um   13.91
-bfd_xor2     y = a xor b                    12          5.44 um   37.10
-bfd_dff      D flip-flop, asynchronous      30          12.92 um  88.11
+bfd_inv      y = not a                      2           1.36 um   9.29
+bfd_nand2    y = not (a and b)              4           2.04 um   13.93
+bfd_nor2     y = not (a or b)               4           2.04 um   13.93
+bfd_xor2     y = a xor b                    12          5.44 um   37.16
+bfd_dff      D flip-flop, asynchronous      30          12.92 um  88.24
              clear_n, q = 0 while low
-bfd_clkgate  gclk = clk and enable, enable  18          8.16 um   55.65
+bfd_clkgate  gclk = clk and enable, enable  18          8.16 um   55.73
              latched while clk is low
 ============ ============================== =========== ========= ===========
 
@@ -49,7 +49,7 @@ so that both clocks pass through the same cell and stay balanced, as
 2 Row
 -----
 
-Every cell has the same height of 6.82 um, with a vss rail of met1 along the
+Every cell has the same height of 6.83 um, with a vss rail of met1 along the
 bottom edge and a vdd rail along the top edge, each 0.52 um wide and running
 from side to side, so that cells placed side by side join their rails. Each
 cell carries its own substrate tap under the vss rail and its own n-well tap
@@ -59,8 +59,16 @@ side. The NMOS row sits above the vss rail and the PMOS row below the vdd rail.
 The cells are drawn on a grid of slots 0.34 um apart. Regions of diffusion
 take the even slots and gates the odd slots, so every contacted region lies
 0.34 um from the next gate and its li column clears the li of a poly contact
-at that gate. A cell's width is its number of slots plus one, times 0.34 um,
-and every shape keeps at least half of its spacing rule from the cell's sides.
+at that gate. A cell's width is its number of slots plus one, times 0.34 um.
+Diffusion, taps, poly, li and the met1 of the tracks keep at least half of
+their spacing rule from every side of the cell, so cells may abut side by
+side and rows may be flipped to share a rail, while the rails, the implants
+and the n-well run to the sides so that they join. The substrate tap keeps
+half of difftap.3 from the bottom edge for that reason. The sign-off treats
+the cells as blocks and abuts none of them. A one-off run of the library
+with row = true and ``--only abutment`` found no violation on 78
+side-by-side junctions in 13 rows, flipped above and below ("Design review",
+section 8, finding L1).
 A region between two gates in series takes no contact. A slot without
 diffusion breaks the strip.
 
@@ -87,9 +95,16 @@ That kind adds two checks that the block's kind has not: ``original``, which
 finds no cell equal to a cell of the kit in diffusion, poly and first metal,
 and ``logic``, which drives each cell's extracted netlist through every input
 vector and state at tt, ss_cold and ff_hot and compares its outputs with the
-cell's Verilog. ``make check`` runs the library's sign-off before the
-block's, and its last line is SIGNOFF PASS. The wiring that the pex check
-extracted is listed below.
+cell's Verilog. The flop and the clock gate hold each vector for 1 us there,
+so that a node held only by its charge would leak and show. Two planted
+faults stand in the library: the clock gate without the keeper of its latch,
+which fails ``logic`` at ff_hot, and the flop whose slave latch ignores
+clear_n, which fails it at tt. ``make check`` runs the library's sign-off
+before the block's, and its last line is SIGNOFF PASS. The wiring that the
+library's pex check extracted is listed below. The block's configuration
+extracts the same GDS into slightly different pieces (615 resistors in
+bfd_dff against 584, for example) with the same capacitance, and the cells
+bench simulates the block's.
 
 ============ ============ ============
 Cell         Wiring (fF)  Resistors
@@ -98,7 +113,7 @@ bfd_inv      1.77         12
 bfd_nand2    2.72         43
 bfd_nor2     2.68         36
 bfd_xor2     8.79         174
-bfd_dff      22.20        584
+bfd_dff      22.19        584
 bfd_clkgate  13.50        342
 ============ ============ ============
 
@@ -207,7 +222,7 @@ period.
 ---------
 
 The figures below were printed by ``signoff sim signoff/bfd_sky130.toml cells
---corner CORNER`` at each corner, on the cells and deck of commit 583231b.
+--corner CORNER`` at each corner, on the cells and deck of commit f3f9bdf.
 
 =============== ========= ========= =========
 Figure          tt        ss_cold   ff_hot
@@ -222,10 +237,10 @@ nand2_ps        147.9     224.3     118.3
 nor2_ps         192.8     321.1     134.7
 xor2_ps         268.0     444.5     191.0
 inv_step_ps     79.1      117.8     61.9
-clk_q_rise_ps   409.6     690.9     290.0
-clk_q_fall_ps   334.9     572.7     237.5
-clear_q_ps      275.2     473.8     195.0
-clk_gclk_ps     217.4     359.7     155.9
+clk_q_rise_ps   409.5     690.9     290.0
+clk_q_fall_ps   334.9     572.6     237.5
+clear_q_ps      275.2     473.7     195.0
+clk_gclk_ps     217.3     359.7     155.8
 setup_rise_ps   100       160       80
 setup_fall_ps   80        100       60
 hold_rise_ps    20        20        40
@@ -278,7 +293,7 @@ The bench's time step was checked at ss_cold, the corner with the least
 margin, by ``benches/cells_long.py`` (the make target ``cells-timestep``),
 which runs the short form's deck at half its largest step
 (``doc/runs/cells_timestep_ss_cold.txt``, on the deck and cells of commit
-583231b). path_ratio moved by 0.0005, within a tenth of the row's margin
+f3f9bdf). path_ratio moved by 0.0005, within a tenth of the row's margin
 (0.0124), errors stayed 0, no setup or hold time moved, and no delay moved by
 more than 1.04 ps (inv_step_ps, 0.9 %).
 

@@ -45,7 +45,9 @@ means that every failing item is listed in `signoff/pending`, so the block is
 not signed off. The logic cells are also signed off as a library of their own,
 `signoff run signoff/bfd_cells_sky130.toml`, which adds the checks of each
 cell's function against its Verilog and of its drawing against the kit's
-cells. Its last line must be `SIGNOFF PASS` too.
+cells. Its last line must be `SIGNOFF PASS` too, and no row of
+`signoff/pending` may stand for it. A release runs both configurations with
+`--release`.
 
 ## 3 Layout of the repository
 
