@@ -221,9 +221,15 @@ its overrun comes from both.
 5 CI time
 ---------
 
-The whole ``.ci/run`` on a clean clone of commit 1c842ab with an empty HOME,
-timed with ``/usr/bin/time``, took 1,739 s of wall time (29 minutes) and
-8,108 core-seconds (135 core-minutes) on this machine (8 cores), with no other
+The whole ``.ci/run`` on a clean clone of commit 3931f6b with an empty HOME,
+timed with ``/usr/bin/time``, took 1,919 s of wall time (32 minutes) and
+9,187 core-seconds (153 core-minutes) on this machine (8 cores), beside up
+to three runs of the cells bench and one of its time-step check for part of
+the time. It holds 1,087 tests, the sign-off of the logic cells as a library
+(8 s), and the block's sign-off, whose spec check, now with the cells bench,
+took 1,115 s and whose faults check took 704 s. The run on commit 1c842ab,
+before the logic cells, took 1,739 s of wall time (29 minutes) and
+8,108 core-seconds (135 core-minutes), with no other
 run beside it. It holds the installation of the virtual environment, 825
 tests, the extraction and reduction of ``bfd_osc``, the model's comparison,
 the guard-ring check and the sign-off with its three faults, in whose report
