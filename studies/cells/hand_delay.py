@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# hand_delay.py -- inverter delay by hand against the cells bench
+# hand_delay.py -- hand calculation of an inverter delay against the bench
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -182,7 +182,7 @@ def hand_delays(values: dict[str, float], devices: dict[str, dict], wire_in: flo
 
 
 def main() -> int:
-    parser = argparse.ArgumentParser(description="inverter delay by hand against the bench")
+    parser = argparse.ArgumentParser(description="hand calculation of an inverter delay against the bench")
     parser.add_argument("run", type=Path, help="run folder of the cells bench at one corner")
     parser.add_argument("report", type=Path)
     parser.add_argument("--supply", type=float, default=1.8)

@@ -5,15 +5,16 @@ true random number generator. From one typed specification it writes the ring
 oscillator pair with its varactor trim banks, sampler, 10-bit counter and
 calibration loop, with SPICE, GDS and LEF views drawn from one cell object.
 The SKY130 ring pair `bfd_osc` (two rings with 6-bit trim banks, each fed
-through its own supply filter, inside one guard ring, described in
-`doc/osc.rst`), its trim bench (`benches/trim.py`, described in
-`doc/trim.rst`), its pulling bench (`benches/pulling.py`, described in
-`doc/pulling.rst`), the equation sizer of the ring (`bfd/sizing/`, described
-in `doc/sizing.rst`), the statistical model of the count with the Adler
-count of the pulled pair and the cycle model of the logic (`bfd/model/`,
-described in `doc/model.rst`), and the logic cells with their bench
-(`bfd/cells/logic.py` and `benches/cells.sp`, described in
-`doc/logic_cells.rst`) are built now.
+through its own supply filter, inside one guard ring, described in "bfd_osc:
+ring oscillator pair with filtered supplies"), its trim bench
+(`benches/trim.py`, described in "Trim bench of bfd_osc"), its pulling bench
+(`benches/pulling.py`, described in "Pulling bench of bfd_osc"), the equation
+sizer of the ring (`bfd/sizing/`, described in "Equation sizer of the ring
+pair"), the statistical model of the count with the Adler count of the pulled
+pair and the cycle model of the logic (`bfd/model/`, described in "Count
+model"), and the logic cells with their bench (`bfd/cells/logic.py` and
+`benches/cells.sp`, described in "Logic cells of the BFD block") are built
+now. The documents are in `doc/`.
 The other cells of the block and the SG13G2 port are listed as open rows in
 `signoff/pending`.
 
