@@ -6,17 +6,15 @@
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bfd.cellbench import DATA, STEP, cell_figures  # noqa: E402
-from bfd.measure import MeasureError, header_supply, write_text_report  # noqa: E402
+from bfd.measure import MeasureError, Timer, header_supply, write_text_report  # noqa: E402
 
 FINE      = "10p"
 TOLERANCE = 0.1           # of the row's margin
@@ -43,16 +41,12 @@ def run_fine(short: Path, work: Path) -> tuple[float, float]:
     shutil.copy(short / "cells.spice", work / "cells.spice")
     (work / "run.sp").write_text(fine_deck(deck.read_text()))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(userinit.resolve()))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    clock = time.perf_counter()
-    with open(work / "run.log", "w") as log:
+    with Timer() as timer, open(work / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
                                 stderr=subprocess.STDOUT, env=environment, timeout=TIMEOUT)
-    wall = time.perf_counter() - clock
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if result.returncode:
         raise MeasureError(f"ngspice exited with {result.returncode}; see {work / 'run.log'}")
-    return wall, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    return timer.wall, timer.core
 
 
 def comparison_lines(corner: str, short: dict, fine: dict, wall: float, core: float

@@ -7,7 +7,6 @@ import argparse
 import json
 import math
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -22,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pulling  # noqa: E402
 from trim_long import run_environment, scaled  # noqa: E402
 
-from bfd.measure import MeasureError, write_text_report  # noqa: E402
+from bfd.measure import MeasureError, Timer, write_text_report  # noqa: E402
 from bfd.model.pulled import printed_count  # noqa: E402
 from bfd.spec import load_spec  # noqa: E402
 from bfd.trim import BITS, SHORT_CODES, fit_model  # noqa: E402
@@ -102,21 +101,6 @@ def lock_pointer(models: dict, lock: float, threshold: int,
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-
-class Timer:
-    """Wall and core seconds of the ngspice runs started inside it."""
-
-    def __enter__(self):
-        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.clock = time.perf_counter()
-        return self
-
-    def __exit__(self, *_):
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.wall = time.perf_counter() - self.clock
-        self.core = (after.ru_utime - self.before.ru_utime
-                     + after.ru_stime - self.before.ru_stime)
-
 
 def phase_at_record(columns: dict, supply: float, first: float,
                     period_a: float, period_b: float) -> float:

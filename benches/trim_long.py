@@ -6,7 +6,6 @@
 import argparse
 import json
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -17,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trim  # noqa: E402
 
-from bfd.measure import MeasureError, header_supply, write_text_report  # noqa: E402
+from bfd.measure import MeasureError, Timer, header_supply, write_text_report  # noqa: E402
 from bfd.trim import (ALL_CODES, SHORT_CODES, largest_difference, least_step_pct,  # noqa: E402
                       measured_steps_pct, residuals_pct, steps_pct)
 
@@ -66,16 +65,12 @@ def run_environment(folder: Path) -> dict:
 def timed_read(work: Path, environment: dict, codes, step: str) -> tuple[dict, dict, float, float]:
     """Readings of both rings, with the wall and core seconds they took."""
     os.environ["SPICE_USERINIT_DIR"] = environment["userinit"]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    clock = time.perf_counter()
-    readings, facts = trim.read_rings(work, environment["header"], environment["netlist"],
-                                      environment["supply"], codes, step)
-    wall = time.perf_counter() - clock
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    core = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    with Timer() as timer:
+        readings, facts = trim.read_rings(work, environment["header"], environment["netlist"],
+                                          environment["supply"], codes, step)
     if facts["stalled"]:
         raise MeasureError(f"stalled rings in the long run: {facts['stalled']}")
-    return readings, facts, wall, core
+    return readings, facts, timer.wall, timer.core
 
 
 def sweep_lines(short: dict, long: dict, least: float) -> list[str]:

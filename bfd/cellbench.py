@@ -412,8 +412,10 @@ def gate_figures(waves: Waves) -> tuple[int, dict[str, float]]:
                 continue
             changed = GATE_INPUTS[gate][0 if previous[0] != a else 1]
             t_in, _ = waves.first_crossing(changed, start, end)
-            waves.first_crossing(f"g_{gate}", t_in - 0.05, end)
-            t_out, _ = waves.crossings(f"g_{gate}", t_in - 0.05, end)[-1]
+            found = waves.crossings(f"g_{gate}", t_in - 0.05, end)
+            if not found:
+                raise MeasureError(f"g_{gate} does not cross mid-supply after {t_in:.3f} ns")
+            t_out, _ = found[-1]
             worst = max(worst, 1e3 * (t_out - t_in))
         if worst <= 0:
             raise MeasureError(f"{gate}: no delay measured")
@@ -435,7 +437,10 @@ def flop_figures(waves: Waves) -> tuple[int, dict[str, float]]:
         if waves.level("fq", edge - 0.1) == expected:
             continue
         t_clock, _ = waves.first_crossing("ck", edge - 0.2, edge + 0.5)
-        t_q, up = waves.first_crossing("fq", t_clock, edge + 1.8)
+        found = waves.crossings("fq", t_clock, edge + 1.8)
+        if not found:
+            raise MeasureError(f"fq does not cross mid-supply after the edge at {edge} ns")
+        t_q, up = found[-1]
         (rise if up else fall).append(1e3 * (t_q - t_clock))
     if waves.level("fq", CLEAR_SAMPLE) != 0:
         errors += 1

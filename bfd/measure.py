@@ -5,6 +5,8 @@
 from __future__ import annotations
 
 import math
+import resource
+import time
 from pathlib import Path
 
 # Hysteresis of an edge, as fractions of the supply
@@ -232,6 +234,21 @@ def frequency_shift_pct(drawn_mhz: list[float], extracted_mhz: list[float]) -> f
 # ---------------------------------------------------------------------------
 # Bench scripts
 # ---------------------------------------------------------------------------
+
+class Timer:
+    """Wall and core seconds of the child processes started inside it."""
+
+    def __enter__(self) -> "Timer":
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.clock = time.perf_counter()
+        return self
+
+    def __exit__(self, *_) -> None:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.wall = time.perf_counter() - self.clock
+        self.core = (after.ru_utime - self.before.ru_utime
+                     + after.ru_stime - self.before.ru_stime)
+
 
 def bench_environment() -> tuple[Path, float]:
     """Run folder and supply that the sign-off gives a bench script."""

@@ -188,11 +188,22 @@ def test_verilog_view(built, name):
     signals = [port for port in cell.ports if port not in ("vdd", "vss")]
     assert f"module {name} ({', '.join(signals)});" in text
     assert text.rstrip().endswith("endmodule")
+    for pin in cell.pins:
+        if pin.name in signals:
+            sense = "output" if pin.direction == "OUTPUT" else "input"
+            assert f"  {sense} {pin.name};" in text
 
 
 def test_verilog_without_behaviour_is_refused(built):
     with pytest.raises(LayoutError, match="no behaviour"):
         verilog_text(built["bfd_inv"][1], [], "test")
+
+
+@pytest.mark.parametrize("name, outputs", [("bfd_inv", {"y"}), ("bfd_dff", {"q"}),
+                                           ("bfd_clkgate", {"gclk"})])
+def test_output_pins(built, name, outputs):
+    pins = built[name][1].pins
+    assert {pin.name for pin in pins if pin.direction == "OUTPUT"} == outputs
 
 
 def test_every_cell_has_a_behaviour():

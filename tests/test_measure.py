@@ -13,7 +13,8 @@ import pytest
 from conftest import run_bench_script
 
 from bfd.cellbench import RING_B_PERIOD_NS
-from bfd.measure import MeasureError, frequency_mhz, mean_value, read_wrdata, rising_edges
+from bfd.measure import (MeasureError, Timer, frequency_mhz, mean_value, read_wrdata,
+                          rising_edges)
 
 ROOT      = Path(__file__).resolve().parent.parent
 RING_GOOD = ROOT / "tests" / "cases" / "ring" / "good"
@@ -474,3 +475,23 @@ def test_header_supply_refuses_a_missing_header(tmp_path):
     from bfd.measure import header_supply
     with pytest.raises(MeasureError, match="missing"):
         header_supply(tmp_path / "header.spice")
+
+
+# ---------------------------------------------------------------------------
+# Timer of child processes
+# ---------------------------------------------------------------------------
+
+def test_timer_counts_a_child_process():
+    import sys
+    with Timer() as timer:
+        subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    assert timer.core > 0
+    assert timer.wall >= 0.5 * timer.core
+
+
+def test_timer_counts_no_work_outside_it():
+    import sys
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    with Timer() as timer:
+        pass
+    assert timer.core == 0

@@ -9,10 +9,11 @@ from dataclasses import dataclass
 from bfd.kits import Kit
 from bfd.layout.cell import Cell, LayoutError
 from bfd.layout.primitives import (Pitches, cut_column, cut_row, hwire, mcon, poly_contact,
-                                   snap_up, tap_strip, vwire)
+                                   snap_up, tap_strip)
 
-RAILS = ("vdd", "vss")
-COPY  = "@"          # routing copy of a net: "ckb@lo" is net ckb on a track of its own
+RAILS   = ("vdd", "vss")
+OUTPUTS = ("y", "q", "gclk")
+COPY    = "@"          # routing copy of a net: "ckb@lo" is net ckb on a track of its own
 
 
 # ---------------------------------------------------------------------------
@@ -409,13 +410,12 @@ class LogicBuilder:
         # pins
         cell.pin("vss", "met1", vss_rail, "INOUT", "GROUND")
         cell.pin("vdd", "met1", vdd_rail, "INOUT", "POWER")
-        outputs = {"y", "q", "gclk"}
         for port in sorted(ports):
             carriers = [net for net in sorted(track_rect) if net_of(net) == port]
             if not carriers:
                 raise LayoutError(f"{cell.name}: port {port} has no track")
             cell.pin(port, "met1", track_rect[carriers[0]],
-                     "OUTPUT" if port in outputs else "INPUT")
+                     "OUTPUT" if port in OUTPUTS else "INPUT")
 
         self.size = (width, height)
         self.track_y = {net: y_track[t] for net, t in track_of.items()}

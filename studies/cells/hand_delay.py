@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bfd.cellbench import EDGE  # noqa: E402
-from bfd.measure import MeasureError, write_text_report  # noqa: E402
+from bfd.measure import MeasureError, header_supply, write_text_report  # noqa: E402
 
 MODELS  = {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}
 FIELDS  = ("id", "cgg", "cgdo", "capbd")
@@ -185,15 +185,15 @@ def main() -> int:
     parser = argparse.ArgumentParser(description="hand calculation of an inverter delay against the bench")
     parser.add_argument("run", type=Path, help="run folder of the cells bench at one corner")
     parser.add_argument("report", type=Path)
-    parser.add_argument("--supply", type=float, default=1.8)
     args = parser.parse_args()
     try:
+        supply = header_supply(args.run / "run.sp")
         header = header_lines(args.run / "run.sp")
         inverter = extracted_inverter(args.run / "cells.spice")
         devices = inverter_devices(inverter)
-        values = run_operating_points(header, args.supply, devices)
+        values = run_operating_points(header, supply, devices)
         wire_in, wire_out = wiring_ff(inverter, "a"), wiring_ff(inverter, "y")
-        hand = hand_delays(values, devices, wire_in, wire_out, args.supply)
+        hand = hand_delays(values, devices, wire_in, wire_out, supply)
         printed = (args.run / "post.log").read_text()
     except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
         print(f"hand_delay: {error}", file=sys.stderr)
@@ -202,7 +202,7 @@ def main() -> int:
     worst = max(hand["fall_ps"], hand["rise_ps"])
     lines = [f"Inverter with {LOADS} inverters of load, driven by an ideal source, hand "
              "calculation against the cells bench",
-             f"run folder {args.run}, supply {args.supply} V",
+             f"run folder {args.run}, supply {supply} V",
              f"  wiring: gate {wire_in:.3f} fF, output {wire_out:.3f} fF; drain junctions "
              f"{hand['junction_ff']:.3f} fF; load {hand['load_ff']:.3f} fF",
              f"  wiring resistance: NMOS drain {devices['nmos']['drain_ohm']:.0f} ohm, source "
