@@ -144,8 +144,11 @@ the logic bench and the counter-reset fault will share, and stands open as
 plan:budget:cells. At half its step the bench cost 362
 core-seconds at ss_cold (``make cells-timestep``, "Logic cells of the BFD
 block", section 7). The library configuration of the cells
-(``signoff/bfd_cells_sky130.toml``) adds 8 s of wall time and 37
-core-seconds to ``make check``.
+(``signoff/bfd_cells_sky130.toml``), with the flop and the clock gate held a
+microsecond a vector and its two planted faults, took 21 s of wall time and
+112 core-seconds in a run of its own on commit 1cd450b, timed with
+``/usr/bin/time``; in the CI run on commit 1b6df76 its logic check took 9 s
+and its faults check 13 s.
 
 The figures of ring, startup and pex above were measured on the reduced
 netlist. On Magic's netlist the same benches had cost 349.7, 624.6 and 292.1 core-seconds for three
