@@ -1,13 +1,13 @@
 Design review
 =============
 
-The block has two ring oscillators with 6-bit varactor trim banks, a sampler,
-a 10-bit counter, a capture register and a calibration loop. Only bfd_osc (the
-ring pair with its supply filters and guard ring) is built so far. Most
-findings therefore wait for benches and cells that do not exist yet, and each
-such row names the bench or row that will cover it. The plan of record is "BFD TRNG Core Generator:
-Architecture", and a section number below refers to it unless another document
-is named.
+The block has two ring oscillators with 6-bit varactor trim banks, a sampler, a
+10-bit counter, a capture register and a calibration loop. Only bfd_osc (the
+ring pair with its supply filters and guard ring) and the logic cells are built
+so far. Most findings therefore wait for benches and cells that do not exist
+yet, and each such row names the bench or row that will cover it. The plan of
+record is "BFD TRNG Core Generator: Architecture", and a section number below
+refers to it unless another document is named.
 
 1 Findings of the first review
 ------------------------------
@@ -63,10 +63,12 @@ below with the fix that the plan carries and the test or run that covers each.
      - Full-block runs were far over budget, and a capture run at the slow
        corner exceeded the 30-minute run limit of signoff.
      - high
-     - Capture at the typical and fast corners with the beat phase preset, and
-       bfd_core timed before step 5 with its minutes set from the measurement.
+     - Capture with the beat phase preset, and bfd_core timed before step 5
+       with its minutes set from the measurement. Since the fourth revision
+       capture runs at every corner, each interval in a preset run of its own
+       ("Design review of the architecture", section 6, R28).
      - Not covered yet. The measured run time of bfd_core before step 5 and the
-       capture row at tt and ff_hot will cover it.
+       capture row at every corner will cover it.
    * - R5
      - A bisection on the count 1/\|Δμ\| crosses the pole where Δμ changes sign,
        so a negative mismatch led the search away from the lock point and gave
@@ -834,8 +836,8 @@ each.
        as the mean of 1/(s + G) over the fitted coupling.
      - Open, for the calibration bench (plan:review:P5 in signoff/pending).
    * - P6
-     - C13's reasoning said ring A completes 1 − |Δμ| cycles a period of
-       ring B, where it completes 1/(1 + |Δμ|); the result stood. A detuning
+     - C13's reasoning said ring A completes 1 − \|Δμ\| cycles a period of
+       ring B, where it completes 1/(1 + \|Δμ\|); the result stood. A detuning
        of 1e-300 raised a division by zero, not a refusal.
      - low
      - C13's text corrected. The Adler count takes two square roots and
@@ -988,3 +990,26 @@ the fix made and the test or run that covers each.
      - "Logic cells of the BFD block" names the configuration whose
        extraction each figure comes from.
      - The document's tables.
+
+9 Corrections of the documents
+------------------------------
+
+The statements below were corrected in words after the reviews above. No
+figure changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - hold_rise_ps read as a rising d's hold, and enable had no least low
+       time against a harmonic mode.
+     - medium
+     - Reworded in "Logic cells of the BFD block" (section 4) and "bfd_osc:
+       ring oscillator pair with filtered supplies" (section 2).
+     - None.

@@ -145,12 +145,14 @@ below.
   measured.
 - Twelve flip-flops scan the setup and hold times of each sense, in steps of
   20 ps, setup from -100 to 400 ps before the edge and hold from -300 to
-  200 ps after it. Each flop takes one offset every two edges of a 2.5 ns
-  clock. The first edge sets the old level and the second is the test. A test
-  passes where the flop takes the new value (setup) or keeps the value before
-  the change (hold) within 1.1 times the clock-to-q of the scan's largest
-  offset. The figure is the least offset from which every larger offset
-  passes, and a scan that passes or fails throughout is refused.
+  200 ps after it. The offsets are taken between the ideal sources ahead of
+  the d and clock drivers. Each flop takes one offset every two edges of a
+  2.5 ns clock. The first edge sets the old level and the second is the
+  test. A test passes where the flop takes the new value (setup) or keeps
+  the value before the change (hold) within 1.1 times the clock-to-q of the
+  scan's largest offset. The figure is the least offset from which every
+  larger offset passes, and a scan that passes or fails throughout is
+  refused.
 - Two 10-bit synchronous counters, each clocked through a bfd_clkgate with
   its enable tied high, start from 510 and 1021 by .ic on the slave node of
   every flop. They take four edges of an 8 ns clock, are cleared by clear_n
@@ -189,7 +191,9 @@ inv_step_ps      The same for the inverter driven by the ideal source
 clk_q_rise_ps    Clock-to-q of the flop, q rising (clk_q_fall_ps falling)
 clear_q_ps       clear_n falling to q falling
 clk_gclk_ps      clk rising to gclk rising
-setup_rise_ps    Setup time, d rising (setup_fall_ps, hold_rise_ps, ...)
+setup_rise_ps    Setup time, d rising (setup_fall_ps for d falling)
+hold_rise_ps     Hold time of a high d, which falls after the edge
+                 (hold_fall_ps for a low d, which rises)
 ================ ======================================================
 
 5 Rows

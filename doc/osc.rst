@@ -36,8 +36,14 @@ The ports of the cell are listed below, in the order of the subcircuit.
 ============= ========= ==================================================
 Port          Direction Function
 ============= ========= ==================================================
-enable_a      in        Ring A runs while high
-enable_b      in        Ring B runs while high
+enable_a      in        Ring A runs while high. Each low pulse lasts at
+                        least one period of the ring (9 ns at code 63 and
+                        ss_cold, section 6), because a shorter one can
+                        leave the ring running in a harmonic mode, which
+                        at ss_cold persists until enable is next held low
+                        that long.
+enable_b      in        Ring B runs while high, with the least low time
+                        of enable_a
 code_a[5:0]   in        Trim code of ring A; a higher code is slower
 code_b[5:0]   in        Trim code of ring B
 osc_a         out       Buffered output of ring A

@@ -13,10 +13,10 @@ ideal supply, kept as the reference for the pair.
 ``bfd_ring`` is one ring oscillator of the beat-frequency detector with its
 binary-weighted varactor trim bank. It has 15 stages. The first stage is a
 NAND2 whose second input is ``enable``, and the other 14 are inverters, so the
-ring stops with every node at a defined level while ``enable`` is low. Every
-stage transistor is 0.5 um long, because the gate area of the stages sets the
-mismatch between the two rings of the block. A two-stage buffer on the NAND2
-output drives ``out``.
+ring stops with every node at a defined level once ``enable`` has been low for
+one period. Every stage transistor is 0.5 um long, because the gate area of
+the stages sets the mismatch between the two rings of the block. A two-stage
+buffer on the NAND2 output drives ``out``.
 
 Each trim unit is an NMOS varactor whose gate is a ring node and whose source
 and drain are one code line. Line ``i`` is driven by an inverter from
